@@ -13,6 +13,7 @@ every step is an operating point.
 Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR (from signoff).
 """
 
+import math
 import os
 import re
 import subprocess
@@ -24,6 +25,8 @@ TRIM_TEMP = 27
 TRIM_VDD = 3.3
 TRIM_PIN = 1.5
 CODES = 32
+START_CODE = 16
+STEP = 0.013
 
 
 class TrimError(Exception):
@@ -34,32 +37,61 @@ class TrimError(Exception):
 # Search
 # ============================================================================
 
-def search(evaluate, target=TARGET_MA, codes=CODES):
+def search(evaluate, target=TARGET_MA, codes=CODES, start=START_CODE, step=STEP):
     """Code whose current is nearest target, for a current rising with code.
 
-    Bisection finds the first code at or above target, and the code below it
-    is the other candidate. Returns (code, {code: current}).
+    The search starts at mid code and jumps by the nominal step, then by the
+    slope between the codes already read, until two adjacent codes bracket
+    the target or a range end is reached. That takes two or three readings
+    where a bisection takes five or six. Returns (code, {code: current}).
     """
     known = {}
 
     def current(code):
         if code not in known:
             known[code] = evaluate(code)
+            ordered = [known[key] for key in sorted(known)]
+            if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
+                raise TrimError(f"current does not rise with code: {dict(sorted(known.items()))}")
         return known[code]
 
-    low, high = 0, codes - 1
-    while low < high:
-        middle = (low + high) // 2
-        if current(middle) < target:
-            low = middle + 1
+    current(start)
+    for _ in range(codes):
+        below = [code for code in known if known[code] < target]
+        above = [code for code in known if known[code] >= target]
+        low = max(below) if below else None
+        high = min(above) if above else None
+
+        if high == 0 or low == codes - 1:
+            break
+        if low is not None and high is not None and high - low == 1:
+            break
+
+        if low is not None and high is not None:
+            share = (target - known[low]) / (known[high] - known[low])
+            guess = min(max(round(low + share * (high - low)), low + 1), high - 1)
+        elif low is not None:
+            guess = low + max(1, math.ceil(_steps(known, low, target, step) - 0.5))
+            guess = min(guess, codes - 1)
         else:
-            high = middle
-    candidates = [code for code in (low - 1, low) if 0 <= code < codes]
-    best = min(candidates, key=lambda code: (abs(current(code) - target), code))
-    ordered = [known[code] for code in sorted(known)]
-    if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
-        raise TrimError(f"current does not rise with code: {dict(sorted(known.items()))}")
+            guess = high - max(1, math.ceil(-_steps(known, high, target, step) - 0.5))
+            guess = max(guess, 0)
+        current(guess)
+    else:
+        raise TrimError(f"no bracket after {codes} readings: {dict(sorted(known.items()))}")
+
+    candidates = [code for code in (low, high) if code is not None]
+    best = min(candidates, key=lambda code: (abs(known[code] - target), code))
     return best, known
+
+
+def _steps(known, code, target, step):
+    """Codes from code to target, by the local slope or the nominal step."""
+    if len(known) > 1:
+        others = sorted(known, key=lambda other: abs(other - code))[1]
+        slope = (known[code] - known[others]) / (code - others)
+        return (target - known[code]) / slope
+    return math.log(target / known[code]) / math.log(1 + step)
 
 
 # ============================================================================

@@ -40,6 +40,23 @@ class Search(unittest.TestCase):
         self.assertEqual(trim.search(lambda code: 50 + code)[0], 0)
         self.assertEqual(trim.search(lambda code: 10 + code)[0], 31)
 
+    def test_nearest_code_in_few_readings(self):
+        # set network with steps of 1.0 to 1.6 % and the target anywhere
+        steps = [0.010 + 0.006 * ((7 * code) % 11) / 10 for code in range(31)]
+        for start_ma in [38.0 + 0.37 * k for k in range(50)]:
+            table = [start_ma]
+            for growth in steps:
+                table.append(table[-1] * (1 + growth))
+            code, known = trim.search(lambda code: table[code])
+            nearest = min(range(32), key=lambda c: (abs(table[c] - 48.0), c))
+            self.assertEqual(code, nearest, f"from {start_ma} mA")
+            self.assertLessEqual(len(known), 5, f"from {start_ma} mA")
+
+    def test_typical_part_takes_three_readings(self):
+        # 47.0 mA at mid code, 1.3 % a step
+        _, known = trim.search(lambda code: 47.0 * 1.013 ** (code - 16))
+        self.assertLessEqual(len(known), 3)
+
     def test_falling_current_fails(self):
         with self.assertRaises(trim.TrimError):
             trim.search(lambda code: 60 - 0.6 * code)
