@@ -5,9 +5,15 @@
 import argparse
 import math
 import os
+import re
 import sys
 
-import numpy
+# Keep BLAS to one thread. The solve is small, and threads competing with the
+# simulations for shared cores stretched a 500-node record from 0.4 s to 10 s.
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy  # noqa: E402
 
 DEFAULT_GEOM = "build/layout/valsink_array.geom"
 DEFAULT_CELL = "valsink_array"
@@ -272,7 +278,10 @@ def solve(geometry, corner, temp):
         if group != "dummy" and node in index:
             current[index[node]] += UNIT_CURRENT * share
 
-    potentials = numpy.linalg.solve(conductance, current) if size else current
+    try:
+        potentials = numpy.linalg.solve(conductance, current) if size else current
+    except numpy.linalg.LinAlgError as error:
+        raise LayoutError(f"source network at {corner} {temp:.0f} C cannot be solved: {error}")
     result = {node: float(potentials[index[node]]) for node in nodes}
     result[exit_node] = 0.0
     return result
@@ -362,8 +371,8 @@ def spice_lines(text):
     """Netlist lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip() if " $" in raw else raw.rstrip()
-        stripped = line.strip()
+        line = re.split(r";|\s\$", raw, maxsplit=1)[0]
+        stripped = re.sub(r"\s*=\s*", "=", line.strip())
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+"):
