@@ -18,9 +18,9 @@ import numpy  # noqa: E402
 DEFAULT_GEOM = "build/layout/valsink_array.geom"
 DEFAULT_CELL = "valsink_array"
 
-UNIT_CURRENT = 0.5e-3
-GROUPS       = ("a", "b", "sense", "rep", "dummy")
-CHANNELS     = ("a", "b")
+UNIT_CURRENT    = 0.5e-3
+GROUPS          = ("a", "b", "sense", "rep", "dummy")
+CHANNELS        = ("a", "b")
 SHARE_TOLERANCE = 1e-6
 
 # ============================================================================
@@ -109,12 +109,12 @@ def group_of(text, where):
 
 def parse_geometry(text, name="geometry"):
     geometry = Geometry()
-    for number_, raw in enumerate(text.splitlines(), start=1):
+    for line_number, raw in enumerate(text.splitlines(), start=1):
         line = raw.split("#", 1)[0]
         fields = line.split()
         if not fields:
             continue
-        where = f"{name}:{number_}"
+        where = f"{name}:{line_number}"
         kind = fields[0]
         if kind not in FIELDS:
             raise LayoutError(f"{where}: unknown record '{kind}'")
