@@ -5,7 +5,7 @@
 """Post-processing of the stb and enable benches.
 
 Usage: measure.py stb DIR      prints pm_deg and ugf_mhz of each load case
-       measure.py enable DIR   prints start_us and settle_us, worst channel
+       measure.py enable DIR   prints peak_ma, start_us and settle_us, worst channel
 
 The benches write their vectors with wrdata (wr_singlescale, wr_vecnames).
 Any file that is missing, empty or not numeric stops the script with a
@@ -167,6 +167,7 @@ def worst(values):
 # ============================================================================
 
 def stb(folder):
+    gains = []
     for case in ("0.7", "3.6"):
         frequency, voltages = complex_columns(
             os.path.join(folder, f"stb_{case}_voltage.txt"), ["v(a)", "v(b)"])
@@ -175,6 +176,14 @@ def stb(folder):
         if frequency != frequency_2:
             raise MeasureError("the two probe runs have different frequencies")
         gain = loop_gain(voltages["v(a)"], voltages["v(b)"], currents["i(vprobe)"])
+        gains.append((frequency, gain))
+
+    # Two pin voltages never give the same loop gain, so equal records mean
+    # that both cases ran at one operating point.
+    if gains[0][1] == gains[1][1]:
+        raise MeasureError("both load cases give the same loop gain")
+
+    for frequency, gain in gains:
         ugf, margin = phase_margin(frequency, gain)
         print(f"pm_deg = {margin:.3f}")
         print(f"ugf_mhz = {ugf / 1e6:.4f}")
@@ -183,9 +192,10 @@ def stb(folder):
 def enable(folder):
     """Power-up with EN high, then EN low and high again.
 
-    start_us runs from the beginning of the record (the supply ramp) until
-    both channels stay within 5% of their value just before EN falls, and
-    settle_us from the EN rising edge until they stay within 2% of their
+    peak_ma is the largest channel current from the beginning of the record
+    (the supply ramp) until EN falls. start_us runs over the same window
+    until both channels stay within 5% of their value just before EN falls,
+    and settle_us from the EN rising edge until they stay within 2% of their
     value at the end of the record.
     """
     _, table = read_table(os.path.join(folder, "enable.txt"))
@@ -200,6 +210,11 @@ def enable(folder):
     rising = [moment for moment, direction in steps if direction > 0 and moment > falling[0]]
     if not rising:
         raise MeasureError("EN never rises again after falling")
+    peak = worst([max(current for moment, current in zip(time, table[channel])
+                      if moment < falling[0])
+                  for channel in ("i1", "i2")])
+    print(f"peak_ma = {peak * 1e3:.4f}")
+
     windows = {"start_us": (time[0], falling[0], 0.05),
                "settle_us": (rising[0], time[-1] + 1, 0.02)}
     for figure, (start, stop, band) in windows.items():

@@ -31,14 +31,25 @@ Dforward forward 0 led_white
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Every analysis opens a plot of its own, so the LED forward voltage is
+* kept in a variable rather than read back from the first operating point.
 op
-let forward = v(forward)
+set forward = "$&v(forward)"
 
 * pins near 0.7 V and near 3.6 V
 foreach pin 0.7 3.6
-  let supply = forward + $pin
-  alter vsupply1 dc = supply
-  alter vsupply2 dc = supply
+  let supply = $forward + $pin
+  alter vsupply1 dc = $&supply
+  alter vsupply2 dc = $&supply
+
+  op
+  let pin_v = v(led1)
+  if $pin < 2
+    echo "pin_low_v = $&pin_v"
+  else
+    echo "pin_high_v = $&pin_v"
+  end
 
   alter vprobe acmag = 1
   alter iprobe acmag = 0

@@ -21,8 +21,12 @@ def write_table(path, names, rows):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def enable_record(tau_1, tau_2):
-    """Power-up from 0, EN low at 50 us, EN high at 60 us, exponential currents."""
+def enable_record(tau_1, tau_2, bumps=(0.0, 0.0), late_spike=0.0):
+    """Power-up from 0, EN low at 50 us, EN high at 60 us, exponential currents.
+
+    Each channel may carry a 1 us Gaussian bump at 10 us, and both a spike at
+    70 us after EN has risen again.
+    """
     rows = []
     for step in range(0, 100001, 10):
         time = step * 1e-9
@@ -34,6 +38,9 @@ def enable_record(tau_1, tau_2):
             since, on = time - 60e-6, True
         en = 1.2 if on else 0.0
         current = [0.024 * (1 - math.exp(-since / tau)) if on else 0.0 for tau in (tau_1, tau_2)]
+        for channel, bump in enumerate(bumps):
+            current[channel] += bump * math.exp(-((time - 10e-6) / 1e-6) ** 2)
+            current[channel] += late_spike * math.exp(-((time - 70e-6) / 0.1e-6) ** 2)
         rows.append([time, en] + current)
     return rows
 
@@ -70,6 +77,50 @@ class LoopGain(unittest.TestCase):
             measure.phase_margin([1.0, 10.0], [0.5 + 0j, 0.1 + 0j])
 
 
+def write_stb_case(folder, case, unity):
+    """Tian probe records of T = unity / (j f) / (1 + j f / unity).
+
+    Equal voltage and current return ratios Tv = Ti = 2 T + 1 combine to T.
+    """
+    voltage_rows, current_rows = [], []
+    for exponent in range(0, 801):
+        frequency = 10 ** (exponent / 100)
+        gain = unity / (1j * frequency) / (1 + 1j * frequency / unity)
+        ratio = 2 * gain + 1
+        v_a, v_b = -ratio, 1 + 0j
+        current = ratio / (1 + ratio)
+        voltage_rows.append([frequency, v_a.real, v_a.imag, v_b.real, v_b.imag])
+        current_rows.append([frequency, current.real, current.imag])
+    write_table(os.path.join(folder, f"stb_{case}_voltage.txt"),
+                ["frequency", "v(a)", "v(a)", "v(b)", "v(b)"], voltage_rows)
+    write_table(os.path.join(folder, f"stb_{case}_current.txt"),
+                ["frequency", "i(vprobe)", "i(vprobe)"], current_rows)
+
+
+class StabilityBench(unittest.TestCase):
+
+    def test_two_cases_in_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_stb_case(folder, "0.7", 1e5)
+            write_stb_case(folder, "3.6", 2e5)
+            output = _capture(measure.stb, folder)
+        ugf = [float(line.split(" = ")[1]) for line in output.splitlines()
+               if line.startswith("ugf_mhz")]
+        margins = [float(line.split(" = ")[1]) for line in output.splitlines()
+                   if line.startswith("pm_deg")]
+        self.assertEqual(len(margins), 2)
+        self.assertAlmostEqual(ugf[0], 0.0786, places=3)
+        self.assertAlmostEqual(ugf[1], 0.1572, places=3)
+        for margin in margins:
+            self.assertAlmostEqual(margin, 51.83, places=1)
+
+    def test_equal_cases_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_stb_case(folder, "0.7", 1e5)
+            write_stb_case(folder, "3.6", 1e5)
+            self.assertEqual(measure.main(["measure.py", "stb", folder]), 1)
+
+
 class Settling(unittest.TestCase):
 
     def test_exponential_two_percent(self):
@@ -97,6 +148,24 @@ class Settling(unittest.TestCase):
             figures = dict(line.split(" = ") for line in output.splitlines())
             self.assertAlmostEqual(float(figures["start_us"]), 2 * math.log(20), places=1)
             self.assertAlmostEqual(float(figures["settle_us"]), 2 * math.log(50), places=1)
+
+    def test_enable_peak_both_orders(self):
+        for bumps in ((0.015, 0.005), (0.005, 0.015)):
+            with tempfile.TemporaryDirectory() as folder:
+                write_table(os.path.join(folder, "enable.txt"), ["time", "en", "i1", "i2"],
+                            enable_record(1e-6, 1e-6, bumps))
+                output = _capture(measure.enable, folder)
+            figures = dict(line.split(" = ") for line in output.splitlines())
+            self.assertAlmostEqual(float(figures["peak_ma"]), 39.0, places=1)
+
+    def test_enable_peak_ignores_enable_step(self):
+        # a spike after EN rises again is not part of power-up
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(os.path.join(folder, "enable.txt"), ["time", "en", "i1", "i2"],
+                        enable_record(1e-6, 1e-6, late_spike=0.05))
+            output = _capture(measure.enable, folder)
+        figures = dict(line.split(" = ") for line in output.splitlines())
+        self.assertAlmostEqual(float(figures["peak_ma"]), 24.0, places=1)
 
     def test_garbled_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
