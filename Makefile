@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all func unit test clean
+.PHONY: all func unit test crossings clean
 
 all: func
 
@@ -28,6 +28,12 @@ test: unit tmc
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ============================================================================
+# Crossings of the supply and temperature ranges, outside CI
+# ============================================================================
+crossings: tmc
+	$(PYTHON) bench/crossings/run_crossings.py
 
 clean: tmc-clean
 	rm -rf build

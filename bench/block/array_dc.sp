@@ -15,7 +15,9 @@ op
 let isense = -i(Vsd)
 let ratio1 = -i(Vl1) / isense
 let ratio2 = -i(Vl2) / isense
-echo "isense_ma = $&isense" 
-print isense ratio1 ratio2
+let isense_ma = isense * 1000
+echo "isense_ma = $&isense_ma"
+echo "ratio1 = $&ratio1"
+echo "ratio2 = $&ratio2"
 .endc
 .end
