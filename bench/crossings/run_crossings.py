@@ -2,14 +2,9 @@
 # ----------------------------------------------------------------------------
 # run_crossings.py    block and whole-circuit benches at the crossings
 # ----------------------------------------------------------------------------
-"""Runs every bench of bench/crossings/crossings.toml at its four crossings.
+"""Benches at the crossings of the supply and temperature ranges.
 
 Usage: run_crossings.py [--jobs N] [--only BENCH,...] [--corner C,...]
-
-Each bench runs through `signoff sim` in a folder of its own under
-build/crossings, at most two at a time. The figures printed in each run.log
-and post.log are collected with the lines that void a result, and written
-to build/crossings/results.csv and build/crossings/table.rst.
 """
 
 import argparse
