@@ -5,11 +5,12 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all func unit test clean
+.PHONY: all func unit layout test clean
 
 all: func
 
 include flow/tmc.mk
+include flow/layout.mk
 
 # ============================================================================
 # Typical function run
@@ -23,11 +24,11 @@ func: tmc
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-test: unit tmc
+test: unit tmc layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
 
-clean: tmc-clean
+clean: tmc-clean layout-clean
 	rm -rf build

@@ -7,11 +7,11 @@
 * ============================================================================
 .subckt valsink_unit d g vcasc vdd s vss
 * protection device, gate on vdd, keeps the cascode near 2 V at LED = 3.6 V
-XMP d   vdd  nc  vss sg13_hv_nmos w=100u l=0.5u ng=10
+XMP d   vdd  nc  vss sg13_hv_nmos w=100u l=0.5u ng=1
 * cascode, L = 1u for output resistance, wide for a low saturation voltage
-XMC nc  vcasc nm vss sg13_hv_nmos w=300u l=1u ng=30
+XMC nc  vcasc nm vss sg13_hv_nmos w=300u l=1u ng=3
 * main device, 200 um2 of gate for a 0.5% unit current sigma, Vov near 0.19 V at 0.5 mA
-XMM nm  g    s   vss sg13_hv_nmos w=200u l=1u ng=20
+XMM nm  g    s   vss sg13_hv_nmos w=200u l=1u ng=2
 .ends valsink_unit
 
 * ============================================================================
@@ -123,50 +123,27 @@ Xb46  led2 gate vcasc vdd vss vss valsink_unit
 Xb47  led2 gate vcasc vdd vss vss valsink_unit
 Xb48  led2 gate vcasc vdd vss vss valsink_unit
 
-* dummy ring, main devices tied off
-XMD1   vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD2   vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD3   vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD4   vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD5   vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD6   vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD7   vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD8   vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD9   vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD10  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD11  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD12  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD13  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD14  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD15  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD16  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD17  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD18  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD19  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD20  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD21  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD22  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD23  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD24  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD25  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD26  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD27  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD28  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD29  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD30  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD31  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD32  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD33  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD34  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD35  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD36  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD37  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD38  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD39  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD40  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD41  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD42  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD43  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
-XMD44  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=20
+* ============================================================================
+* Dummies, every terminal on vss
+* ============================================================================
+* full tiles at both ends of both rows
+XDM1  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=2
+XDC1  vss vss vss vss sg13_hv_nmos w=300u l=1u ng=3
+XDP1  vss vss vss vss sg13_hv_nmos w=100u l=0.5u ng=1
+XDM2  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=2
+XDC2  vss vss vss vss sg13_hv_nmos w=300u l=1u ng=3
+XDP2  vss vss vss vss sg13_hv_nmos w=100u l=0.5u ng=1
+XDM3  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=2
+XDC3  vss vss vss vss sg13_hv_nmos w=300u l=1u ng=3
+XDP3  vss vss vss vss sg13_hv_nmos w=100u l=0.5u ng=1
+XDM4  vss vss vss vss sg13_hv_nmos w=200u l=1u ng=2
+XDC4  vss vss vss vss sg13_hv_nmos w=300u l=1u ng=3
+XDP4  vss vss vss vss sg13_hv_nmos w=100u l=0.5u ng=1
+
+* cascode and protection beside the centre tiles' single main fingers
+XDC5  vss vss vss vss sg13_hv_nmos w=300u l=1u ng=3
+XDP5  vss vss vss vss sg13_hv_nmos w=100u l=0.5u ng=1
+XDC6  vss vss vss vss sg13_hv_nmos w=300u l=1u ng=3
+XDP6  vss vss vss vss sg13_hv_nmos w=100u l=0.5u ng=1
 
 .ends valsink_array
