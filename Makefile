@@ -5,11 +5,12 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all func unit test crossings clean
+.PHONY: all func unit layout test crossings clean
 
 all: func
 
 include flow/tmc.mk
+include flow/layout.mk
 
 # ============================================================================
 # Typical function run
@@ -23,7 +24,7 @@ func: tmc
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-test: unit tmc
+test: unit tmc layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -35,5 +36,5 @@ test: unit tmc
 crossings: tmc
 	$(PYTHON) bench/crossings/run_crossings.py
 
-clean: tmc-clean
+clean: tmc-clean layout-clean
 	rm -rf build
