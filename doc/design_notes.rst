@@ -98,3 +98,75 @@ ss_cold even with ``trtol=1``. The bench now runs the mismatch deck with
 nominal devices, which holds the core in REPLICA with a static select
 level and reads one operating point, as the tester's reading is. The stepping through the controller, with the
 instruments on ATEST, stays in the function bench.
+
+10 Stability bench ran one LED case twice
+=========================================
+
+The second pass of the stability bench read the forward voltage from the
+op plot while the last ac plot was current. ngspice printed "Unable to
+determine the value", the alter changed nothing, and the 3.6 V case ran at
+the 0.7 V supply. The forward voltage is now held in a ``set`` variable,
+each case prints its pin voltage from its own operating point (rows
+stb_pin_low and stb_pin_high), and the post-processing fails when both
+cases give the same loop gain.
+
+11 Operating point failed at ss, -20 C, 3.6 V
+=============================================
+
+The whole-circuit operating point at the ss_cold corner with VDD at 3.6 V
+failed outright. The first plain Newton pass ended in NaN, and gmin
+stepping, source stepping and the transient fallback then failed too. The
+[spice] options now carry ``noopiter``, so every operating point starts
+with gmin stepping. That point converges in about 13 s, the other corners
+converge faster than before, and the function bench fell from about 7 to
+about 4.5 minutes at typical. The case is kept as the row
+function_crossings.
+
+12 Resistor vmax warnings
+=========================
+
+The r3_cmc warnings that a voltage exceeds vmax come from Newton
+iterations that visit more than 9.9e9 V (the model's default vmax), first
+on the amplifier's nulling resistor and the mux isolation resistors, whose
+far nodes are high-impedance. They mark a hard operating point, not a
+resistor limit. Every converged node of the op bench at ss_cold lies
+between 0 V and VDD at both supplies (set network 0 to 3.105 V at 3.6 V).
+
+13 Power-up peak at the clamp
+=============================
+
+With VDD, VDDD and EN rising together, both channels sit near the 40 mA
+clamp for about 4 us (tt) to 6 us (ff_hot) after VDD is final. The
+amplifier's first stage saturates while VDD ramps, and its output can
+slew at only about 0.3 V/us (about 3.6 uA of the 5 uA tail into the 12 pF
+Miller capacitor) while its regulating level climbs with VDD at 0.33 V/us.
+The peak is printed as ``enable.peak_ma`` and held by the row
+powerup_peak at 40 mA. A soft start is to remove it.
+
+14 Array match servo settled at kilovolts
+=========================================
+
+The first array match bench drove the gate from a bench amplifier of gain
+1000, and the operating point settled after gmin stepping with the gate
+at about 24 kV and every unit off. The servo output is now bounded between
+0 and 3 V with a tanh, and the point settles with the sense drain at
+1.5 V.
+
+15 Layout rule failures in the first array drawing
+==================================================
+
+The first drawings of the array failed the kit's deck as follows, each
+fixed at its cause.
+
+* LU.b: 100 um fingers need body ties close by, so every tile has a
+  substrate tap strip wired to its source plate.
+* V2.c1: Via2 on the protection device's 0.28 um gate stub lacked its
+  endcap, so Metal2 is widened to 0.4 um there.
+* M3.f: a wide dummy plate stood 0.58 um from the centre drain strip. The
+  via regions there are narrowed to 1.1 um.
+* TM1.b and TM1.a: a notch at the replica crossing, and one segment drawn
+  with swapped corners, which LVS also saw as an open drain. Every segment
+  is now drawn from the minimum to the maximum of its ends.
+* The kit's nf = 2 cell is drain, source, drain, so its shared source strip
+  would carry twice a centre finger's current. The main device is wired
+  source, drain, source, so every source strip carries one finger.
