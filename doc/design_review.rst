@@ -112,3 +112,64 @@ The following table lists every serious case with its fix and coverage.
        atest on the whole core with the extracted array. The three rows
        stay pending until those runs pass.
      - ``signoff/pending`` (array not drawn yet)
+   * - C1
+     - The stability bench read a vector of an older plot, so its 3.6 V
+       case ran at the 0.7 V supply.
+     - serious
+     - Values kept in ``set`` variables, each case prints its pin
+       voltage, identical loop gains fail the run.
+     - ``stb.pin_low_v`` and ``stb.pin_high_v`` (rows stb_pin_low,
+       stb_pin_high)
+   * - C2
+     - Power-up with VDD, VDDD and EN together drives both channels to
+       the clamp for 4 to 6 us.
+     - serious
+     - Peak printed and held at the clamp's 40 mA. A soft start is to
+       remove it.
+     - ``enable.peak_ma`` (row powerup_peak)
+   * - C3
+     - The extracted array with the schematic's fingers would hold 6,760
+       devices and stop CI.
+     - serious
+     - 100 um fingers (2, 3 and 1 a unit), 620 devices drawn, op time
+       ratio held at 1.5.
+     - ``layout.mos_devices`` (row mos_devices), ``op_time.ratio`` (row
+       op_time_ratio); both still read the schematic array
+   * - L1
+     - Capacitance-only extraction cannot tell a good placement from a
+       bad one.
+     - serious
+     - Centroids computed from the placed fingers, a swapped tile pair
+       fails the unit tests.
+     - ``layout.centroid_um`` (row centroid), tests/test_layout_figures.py
+   * - L2
+     - The Kelvin taps carry 0.5 mA, so their straps and vias sit in
+       series with the sense source alone.
+     - serious
+     - Taps copy a channel unit's via stacks, source offsets computed
+       from the drawn straps at both resistance corners and 90 C.
+     - ``layout.sense_offset_mv`` and ``layout.rep_offset_mv`` (rows
+       sense_offset, replica_offset)
+   * - L3
+     - Dummy rows along the top and bottom would break the 700-device
+       cap.
+     - serious
+     - No edge rows, a dummy tile at each row end.
+     - ``layout.mos_devices`` (row mos_devices)
+   * - C4
+     - The tester reads the set tap 39 mV low after the REPLICA state.
+     - serious
+     - Not fixed yet. The trim procedure is to give a precharge, dwell
+       or meter that reads the tap within 1%.
+     - ``signoff/pending`` (datasheet_trim)
+
+The minor findings of the second round are handled as follows. The sense
+and replica units put one main finger in each row, cross-coupled, so their
+centroids fall on the channels' centroid in x and y (l1). Probes into the
+array must follow the names of the extracted netlist once the whole-circuit
+benches use it (l2). The kit draws length mismatch once per device, so the
+two-finger unit's sigma of 0.45% is a model effect (l3). TopMetal2 is drawn
+as strips of at most 22.5 um joined by bridges, the gaps being the slots,
+and the return computation uses the strips' own widths (l4). The wire loads
+inside the array stay in valsink_core.spice until the whole-circuit benches
+simulate the extracted array (l5).
