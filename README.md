@@ -57,6 +57,25 @@ The table below gives every row of the sign-off configuration with its worst fig
 | tester_disturbance | at most 1% | 0.300% | tt | met |
 | trim_points | at most 10 | 7 | every corner | met |
 
+### 2.1 Rows added with the drawn array and the review of the first cut
+
+The rows below were added after that run. Their figures come from `signoff sim` runs of one bench at one corner on 2026-12-23, on the schematic unless marked otherwise, and the clean-clone CI run of the same commit judges them again at every corner.
+
+| Row | Limit | Figure | From |
+|---|---|---|---|
+| stb_pin_low, stb_pin_high | 0.65 to 0.75 V, 3.5 to 3.7 V | 0.686 to 0.711 V, 3.585 to 3.611 V | stb at tt, ss_cold, ff_hot |
+| phase_margin, both pin cases | at least 45 deg | 81.2 deg (ff_hot, 0.7 V pin) | stb |
+| powerup_peak | at most 40 mA | 39.50 mA at ff_hot, 39.14 mA at tt | enable |
+| function_crossings | 20 to 30 mA | 21.97 to 26.30 mA | op at ss_cold 3.6 V and ff_hot 3.0 V |
+| set_step_min, set_step_max | 1.0 to 1.6 % | 1.290 to 1.307 % | set_codes |
+| sense_offset, replica_offset | +-0.375 mV | -0.0112 mV, -0.0069 mV | computed from the drawn layout (geometry record) |
+| centroid | at most 0.1 um | 6e-14 um | computed from the drawn layout |
+| mos_devices | at most 700 | 310 instances on the schematic; 620 MOS in the extracted array | layout bench; `signoff extract` |
+| op_time_ratio | at most 1.5 | 0.97 (both netlists schematic today) | op_time |
+| array_match (valsink_array.toml) | +-2 % | 7.4e-10 % at tt | extracted array |
+
+The mirror array is drawn by `layout/valsink_array.tcl` (840 x 235 um, 0.197 mm2, 620 MOS devices with 32 shorted dummies) and is clean in DRC and LVS in `signoff/valsink_array.toml`. The whole-circuit benches of `signoff/valsink.toml` still simulate the schematic array, because the array has no layout key there yet, so trimmed_current, channel_mismatch and atest_match remain open for the extracted array. The crossings of the supply and temperature ranges were run with `make crossings` and are recorded in doc/crossings.rst.
+
 What is not met or not built yet is listed in `signoff/pending`, which CI prints. The rows from avalanche down are the project's own, one or more for each case of the design review (doc/design_review.rst).
 
 ## 3 Sign-off
@@ -65,12 +84,14 @@ The project needs the `signoff` command (version 1.6c), which judges the benches
 
 ## 4 Building and testing
 
-The tools are ngspice 45, Yosys, Icarus Verilog, Python 3 and the ihp-sg13g2 kit under `$PDK_ROOT`.
+The tools are ngspice 45, Yosys, Icarus Verilog, Magic, Python 3 with numpy and the ihp-sg13g2 kit under `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
 | `make` | synthesises the controller and runs the function bench at tt, printing both channel currents |
-| `make test` | unit tests of the bench scripts and the netlist writer, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the mirror array in Magic and writes build/layout/ (GDS, .mag and the geometry record) |
+| `make crossings` | runs each block's shortest bench and the whole-circuit op, dc_led, dc_vdd and stb at the four crossings, outside CI |
+| `make test` | unit tests of the bench scripts and the netlist writer, the layout, then `signoff run` on every configuration in signoff/ |
 | `.ci/run` | installs make and Python where missing, then `make clean` and `make test` |
 
 `.ci/run` took 1617 s of wall time on 8 cores in that clean clone, almost all of it in `signoff run`.
@@ -81,6 +102,7 @@ The tools are ngspice 45, Yosys, Icarus Verilog, Python 3 and the ihp-sg13g2 kit
 |---|---|
 | spice/ | one subcircuit a block, and the two levels above them |
 | rtl/ | test-mode controller |
+| layout/ | mirror array in Magic Tcl and its plot script |
 | flow/ | controller synthesis and its SPICE netlist writer |
 | bench/ | whole-circuit decks, block decks under bench/block/, bench scripts |
 | signoff/ | configuration, locked limits, pending list |
