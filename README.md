@@ -59,7 +59,7 @@ The table below gives every row of the sign-off configuration with its worst fig
 
 ### 2.1 Rows added with the drawn array and the review of the first cut
 
-The rows below were added after that run. Their figures come from `signoff sim` runs of one bench at one corner on 2026-12-23, on the schematic unless marked otherwise, and the clean-clone CI run of the same commit judges them again at every corner.
+The rows below were added after that run. A clean-clone `.ci/run` of the commit that added them passed on 2026-12-23 in 898 s of wall time on 8 cores: valsink ended SIGNOFF OPEN with 33 of 39 rows passed (the six failures are the pending model and controller rows), and valsink_array ended SIGNOFF PASS (DRC, LVS and array_match at every corner). Its CPU time was not measured. Their figures come from `signoff sim` runs of one bench at one corner on 2026-12-23, on the schematic unless marked otherwise, and the clean-clone CI run of the same commit judges them again at every corner.
 
 | Row | Limit | Figure | From |
 |---|---|---|---|
