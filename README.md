@@ -59,20 +59,20 @@ The table below gives every row of the sign-off configuration with its worst fig
 
 ### 2.1 Rows added with the drawn array and the review of the first cut
 
-The rows below were added after that run. A clean-clone `.ci/run` of the commit that added them passed on 2026-12-23 in 898 s of wall time on 8 cores: valsink ended SIGNOFF OPEN with 33 of 39 rows passed (the six failures are the pending model and controller rows), and valsink_array ended SIGNOFF PASS (DRC, LVS and array_match at every corner). Its CPU time was not measured. Their figures come from `signoff sim` runs of one bench at one corner on 2026-12-23, on the schematic unless marked otherwise, and the clean-clone CI run of the same commit judges them again at every corner.
+The rows below were added after that run. A clean-clone `.ci/run` of the commit that added them passed on 2026-12-23 in 898 s of wall time on 8 cores: valsink ended SIGNOFF OPEN with 33 of 39 rows passed (the six failures are the pending model and controller rows), and valsink_array ended SIGNOFF PASS (DRC, LVS and array_match at every corner). Its CPU time was not measured. Their figures are the worst over corners from the clean-clone CI run described next, on the schematic unless marked otherwise.
 
 | Row | Limit | Figure | From |
 |---|---|---|---|
 | stb_pin_low, stb_pin_high | 0.65 to 0.75 V, 3.5 to 3.7 V | 0.686 to 0.711 V, 3.585 to 3.611 V | stb at tt, ss_cold, ff_hot |
-| phase_margin, both pin cases | at least 45 deg | 81.2 deg (ff_hot, 0.7 V pin) | stb |
-| powerup_peak | at most 40 mA | 39.50 mA at ff_hot, 39.14 mA at tt | enable |
-| function_crossings | 20 to 30 mA | 21.97 to 26.30 mA | op at ss_cold 3.6 V and ff_hot 3.0 V |
-| set_step_min, set_step_max | 1.0 to 1.6 % | 1.290 to 1.307 % | set_codes |
+| phase_margin, both pin cases | at least 45 deg | 80.4 deg (ff_hot) | stb |
+| powerup_peak | at most 40 mA | 37.62 mA at ff_hot, 36.38 mA at tt | enable |
+| function_crossings | 20 to 30 mA | 21.97 to 26.30 mA | op at each corner, VDD 3.0 and 3.6 V |
+| set_step_min, set_step_max | 1.0 to 1.6 % | 1.2895 to 1.3071 % | set_codes |
 | sense_offset, replica_offset | +-0.375 mV | -0.0112 mV, -0.0069 mV | computed from the drawn layout (geometry record) |
 | centroid | at most 0.1 um | 6e-14 um | computed from the drawn layout |
-| mos_devices | at most 700 | 310 instances on the schematic; 620 MOS in the extracted array | layout bench; `signoff extract` |
-| op_time_ratio | at most 1.5 | 0.97 (both netlists schematic today) | op_time |
-| array_match (valsink_array.toml) | +-2 % | 7.4e-10 % at tt | extracted array |
+| mos_devices | at most 700 | 310 on the schematic; 620 MOS in the extracted array by `signoff extract` | layout bench |
+| op_time_ratio | at most 1.5 | 0.962 (both netlists schematic today) | op_time |
+| array_match (valsink_array.toml) | +-2 % | met at every corner | extracted array |
 
 The mirror array is drawn by `layout/valsink_array.tcl` (840 x 235 um, 0.197 mm2, 620 MOS devices with 32 shorted dummies) and is clean in DRC and LVS in `signoff/valsink_array.toml`. The whole-circuit benches of `signoff/valsink.toml` still simulate the schematic array, because the array has no layout key there yet, so trimmed_current, channel_mismatch and atest_match remain open for the extracted array. The crossings of the supply and temperature ranges were run with `make crossings` and are recorded in doc/crossings.rst.
 
