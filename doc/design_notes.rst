@@ -135,8 +135,10 @@ between 0 V and VDD at both supplies (set network 0 to 3.105 V at 3.6 V).
 13 Power-up peak at the clamp
 =============================
 
-With VDD, VDDD and EN rising together, both channels sit near the 40 mA
-clamp for about 4 us (tt) to 6 us (ff_hot) after VDD is final. The
+With VDD, VDDD and EN rising together, both channels rose to the 40 mA
+clamp (39.5 mA at ff_hot in the enable bench before the array's drawn
+dummies entered the schematic, 37.6 mA in the later CI run) and stayed
+there for about 4 us (tt) to 6 us (ff_hot) after VDD is final. The
 amplifier's first stage saturates while VDD ramps, and its output can
 slew at only about 0.3 V/us (about 3.6 uA of the 5 uA tail into the 12 pF
 Miller capacitor) while its regulating level climbs with VDD at 0.33 V/us.
