@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all func unit layout test crossings clean
+.PHONY: all func unit layout test crossings unit-sigma clean
 
 all: func
 
@@ -35,6 +35,17 @@ test: unit tmc layout
 # ============================================================================
 crossings: tmc
 	$(PYTHON) bench/crossings/run_crossings.py
+
+# ============================================================================
+# Unit sigma of the array alone, schematic and extracted, outside CI
+# ============================================================================
+unit-sigma: layout
+	mkdir -p build/unit_sigma
+	$(PYTHON) bench/unit_sigma.py --netlist spice/valsink_array.spice \
+	    | tee build/unit_sigma/schematic.txt
+	$(SIGNOFF) extract signoff/valsink.toml valsink_array
+	$(PYTHON) bench/unit_sigma.py --netlist build/extracted/valsink_array.spice \
+	    | tee build/unit_sigma/extracted.txt
 
 clean: tmc-clean layout-clean
 	rm -rf build

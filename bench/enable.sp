@@ -46,8 +46,8 @@ tran 20n 260u 0 200n
 * largest voltage across any device of one channel unit
 let stack_max = 0
 let d = v(led1)
-let c = v(xdut.xcore.xarray.xa1.nc)
-let m = v(xdut.xcore.xarray.xa1.nm)
+let c = v(xdut.xcore.xarray.xa1_nc)
+let m = v(xdut.xcore.xarray.xa1_nm)
 let g = v(xdut.gate)
 let k = v(xdut.xcore.vcasc)
 let s = v(vdd)

@@ -62,6 +62,29 @@ def channel_currents(output):
     return currents
 
 
+# Runs in the order A B B A B A A B, so that a load that rises or falls on
+# the machine during the bench weighs on both netlists alike; each netlist's
+# time is the least of its four runs, which drops runs slowed by a burst of
+# load. Single runs of one netlist were seen to differ by up to 15%.
+ORDER = ("schematic", "extracted", "extracted", "schematic",
+         "extracted", "schematic", "schematic", "extracted")
+
+
+def least_times(times):
+    """{name: least CPU seconds} from [(name, seconds), ...]; each name twice or more."""
+    least = {}
+    counts = {}
+    for name, seconds in times:
+        if not (isinstance(seconds, (int, float)) and math.isfinite(seconds)) or seconds <= 0:
+            raise TimeError(f"run time of {name} is not a positive number: {seconds}")
+        counts[name] = counts.get(name, 0) + 1
+        least[name] = min(seconds, least.get(name, seconds))
+    for name in ("schematic", "extracted"):
+        if counts.get(name, 0) < 2:
+            raise TimeError(f"{name} ran {counts.get(name, 0)} times, not at least 2")
+    return least
+
+
 def ratio(extracted, schematic):
     if schematic <= 0 or extracted <= 0:
         raise TimeError(f"times must be positive: {extracted} s, {schematic} s")
@@ -111,22 +134,28 @@ def main():
             handle.write(replace_subckt(netlist, CELL, schematic_cell))
 
         bench_folder = os.path.join(ROOT, "bench")
-        runs = {}
-        for name, path in (("schematic", schematic_path), ("extracted", netlist_path)):
-            output, seconds = timed_run(folder, f"op_{name}",
-                                        op_deck(bench_text, bench_folder, header_path, path))
-            runs[name] = (channel_currents(output), seconds)
+        paths = {"schematic": schematic_path, "extracted": netlist_path}
+        currents = {}
+        times = []
+        for index, name in enumerate(ORDER):
+            output, seconds = timed_run(folder, f"op_{name}_{index}",
+                                        op_deck(bench_text, bench_folder, header_path, paths[name]))
+            currents[name] = channel_currents(output)
+            times.append((name, seconds))
+            print(f"op_time.py: run {index} on the {name} array took {seconds:.2f} s of CPU",
+                  file=sys.stderr)
 
-        for first, second in zip(runs["schematic"][0], runs["extracted"][0]):
+        for first, second in zip(currents["schematic"], currents["extracted"]):
             if abs(first - second) > AGREE_PCT / 100 * abs(first):
                 raise TimeError(f"the two netlists disagree on channel current: {first} and {second} mA")
-        value = ratio(runs["extracted"][1], runs["schematic"][1])
+        least = least_times(times)
+        value = ratio(least["extracted"], least["schematic"])
     except (OSError, TimeError) as error:
         print(f"op_time.py: {error}", file=sys.stderr)
         return 1
 
-    print(f"schematic_s = {runs['schematic'][1]:.2f}")
-    print(f"extracted_s = {runs['extracted'][1]:.2f}")
+    print(f"schematic_s = {least['schematic']:.2f}")
+    print(f"extracted_s = {least['extracted']:.2f}")
     print(f"ratio = {value:.3f}")
     return 0
 

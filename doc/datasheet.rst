@@ -19,8 +19,9 @@ the set tap or the gate to the ATEST pin for a production tester, and a
 small controller on sg13g2_stdcell selects the mux state after a key on
 two pins.
 
-This edition of the datasheet covers the schematic first cut. The tester's
-full trim procedure, the model and the drawn array are not in it yet.
+This edition of the datasheet covers the circuit with the drawn mirror
+array (section 5); the other blocks are schematics. The tester's full trim
+procedure and the model are not in it yet.
 
 2 Pins
 ======
@@ -131,3 +132,95 @@ chosen by a bisection over the code, which needs at most seven readings.
 The replica is then checked in REPLICA with ATEST held at 1.5 V, and ATEST
 is released before the mux steps on to SET and GATE, which are read with a
 high-impedance meter.
+
+5 Mirror array
+==============
+
+5.1 Floorplan
+-------------
+
+The mirror array (layout/valsink_array.tcl, drawn in Magic with the kit's
+sg13_hv_nmos generator cells) is 840 um wide and 234.8 um tall, 0.197 mm2.
+Two rows of 52 tiles at a 15 um pitch face each other about a common centre
+line. Every unit is split over two tiles, one in each row, and each tile
+holds the unit's drain-protection device (one 100 um finger), its cascode
+(three) and its main device (two), with a substrate tap between the cascode
+and the main device. Row 1 runs A B B A from each end towards the centre and
+row 2 is its complement, so each column holds one tile of each channel. The
+sense and replica units sit in the two centre columns, one main finger of
+each in each row, crossed between the rows. A dummy tile closes each row
+end. The gate and cascode lines run on Metal3 along the outer edges of the
+rows and along the centre line, each LED pin has a 25 um TopMetal1 bus, and
+VSS leaves through a slotted TopMetal2 grid with one exit point. The drawn
+array extracts to 620 MOS devices, 32 of them shorted dummies
+(``signoff extract signoff/valsink.toml valsink_array``, 2026-12-23).
+
+.. image:: valsink_array.png
+   :alt: mirror array layout
+
+5.2 Source return
+-----------------
+
+Extraction gives capacitance only, so the source return is computed from
+the drawn geometry: bench/layout_figures.py solves the resistance network of
+the drawn straps, plates and via stacks from the record that the layout
+script writes, with every unit carrying 0.5 mA (48 mA in the array), at the
+kit's low, typical and high sheet and via resistances and at 27 C and 90 C.
+The following table gives the source potential of the sense and replica
+units and of the mean channel unit against the mean channel source, and the
+resistance from the mean channel source to the VSS exit. These figures are
+computed from the drawn layout, by the layout bench of
+``signoff sim signoff/valsink.toml layout`` on 2026-12-23. The sense and
+replica offsets are held within 0.375 mV, which moves a unit's current by
+about 0.3%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Resistance
+     - Temp
+     - Sense (mV)
+     - Replica (mV)
+     - Channel (mV)
+     - Return (mOhm)
+   * - low
+     - 27 C
+     - -0.0043
+     - -0.0027
+     - 0.0007
+     - 10.2
+   * - low
+     - 90 C
+     - -0.0052
+     - -0.0032
+     - 0.0008
+     - 12.4
+   * - typical
+     - 27 C
+     - -0.0067
+     - -0.0042
+     - 0.0010
+     - 16.4
+   * - typical
+     - 90 C
+     - -0.0082
+     - -0.0051
+     - 0.0013
+     - 20.0
+   * - high
+     - 27 C
+     - -0.0092
+     - -0.0056
+     - 0.0014
+     - 23.8
+   * - high
+     - 90 C
+     - -0.0112
+     - -0.0069
+     - 0.0017
+     - 29.0
+
+The centroids of the channel 1, channel 2 and replica main fingers lie on
+the sense centroid within 1e-13 um in x and y, also computed from the drawn
+layout by the same run.

@@ -141,7 +141,8 @@ The following table lists every serious case with its fix and coverage.
      - serious
      - Centroids computed from the placed fingers, a swapped tile pair
        fails the unit tests.
-     - ``layout.centroid_um`` (row centroid), tests/test_layout_figures.py
+     - ``layout.centroid_um`` (row centroid), tests/test_layout_figures.py,
+       planted fault tests/faults/swapped_array_tiles.patch
    * - L2
      - The Kelvin taps carry 0.5 mA, so their straps and vias sit in
        series with the sense source alone.
@@ -166,10 +167,12 @@ The following table lists every serious case with its fix and coverage.
 The minor findings of the second round are handled as follows. The sense
 and replica units put one main finger in each row, cross-coupled, so their
 centroids fall on the channels' centroid in x and y (l1). Probes into the
-array must follow the names of the extracted netlist once the whole-circuit
-benches use it (l2). The kit draws length mismatch once per device, so the
+array follow the names of the extracted netlist: the layout labels the inner
+nets of channel unit a1, so the enable bench reads ``xa1_nc`` and
+``xa1_nm`` (l2). The kit draws length mismatch once per device, so the
 two-finger unit's sigma of 0.45% is a model effect (l3). TopMetal2 is drawn
 as strips of at most 22.5 um joined by bridges, the gaps being the slots,
 and the return computation uses the strips' own widths (l4). The wire loads
-inside the array stay in valsink_core.spice until the whole-circuit benches
-simulate the extracted array (l5).
+inside the array left valsink_core.spice when the whole-circuit benches
+began to simulate the extracted array; the routes between the blocks stay
+there as estimates (l5).

@@ -80,6 +80,13 @@ proc port_label {name layer x y} {
     port make
 }
 
+# A net name on an inner net, no port: it gives a probe a fixed name in the
+# extracted netlist, where the channel units are otherwise alike.
+proc net_label {name layer x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $name c $layer
+}
+
 # Cut count of a via region along one side, as the kit's GDS output arrays
 # them: regions that hold a 1.42 um square of via1 to via4 use the wide pitch.
 array set cut_rule {
@@ -318,6 +325,11 @@ foreach row {1 2} {
                     foreach strip $strips {
                         set xs [ax $column $strip]
                         rect via2 [expr {$xs - 0.1}] [ay $row $s0] [expr {$xs + 0.1}] [ay $row $s1]
+                    }
+                    # the enable bench reads the stack of unit a1 through these
+                    if {$unit eq "a1" && $row == 1 && $band == 1 && $step < 2} {
+                        net_label [expr {$step % 2 ? "xa1_nc" : "xa1_nm"}] metal3 \
+                            [ax $column [expr {($first + $last) / 2.0}]] [ay $row [expr {$s0 + 0.5}]]
                     }
                 }
 

@@ -40,16 +40,24 @@ Xmux   rd tap gate atest sel_rep_h sel_rep_h_b sel_set_h sel_set_h_b
 +      sel_gate_h sel_gate_h_b vdd vss valsink_mux
 
 * ============================================================================
-* Estimated wire loads
+* Estimated wire loads outside the mirror array
 * ============================================================================
-* gate runs over the whole array, about 1.5 mm of Metal2 and Metal3
-Xwire_gate  gate  vss cparasitic c=300f
-Xwire_vcasc vcasc vss cparasitic c=250f
-Xwire_led1  led1  vss cparasitic c=200f
-Xwire_led2  led2  vss cparasitic c=200f
-Xwire_sd    sd    vss cparasitic c=60f
+* The array's own wiring comes with its extracted netlist (gate 4.4 pF,
+* vcasc 6.4 pF, each LED bus 2.7 pF, sd and rd 46 fF); what stays here are
+* the routes between the blocks, which are not drawn yet.
+* gate: amplifier output to the array edge, about 250 um of Metal3
+Xwire_gate  gate  vss cparasitic c=50f
+* vcasc: bias block to the array edge, about 250 um of Metal3
+Xwire_vcasc vcasc vss cparasitic c=50f
+* LED buses from the array's ends to the pads, about 300 um of TopMetal1
+Xwire_led1  led1  vss cparasitic c=100f
+Xwire_led2  led2  vss cparasitic c=100f
+* sense and replica drains to the set network and the mux, about 200 um
+Xwire_sd    sd    vss cparasitic c=40f
+Xwire_rd    rd    vss cparasitic c=40f
+* set tap to amplifier and mux, all outside the array
 Xwire_tap   tap   vss cparasitic c=60f
-Xwire_rd    rd    vss cparasitic c=60f
+* ATEST from the mux to its pad
 Xwire_atest atest vss cparasitic c=150f
 
 .ends valsink_core

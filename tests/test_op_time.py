@@ -81,6 +81,35 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(op_time.ratio(39.0, 26.0), 1.5)
         self.assertAlmostEqual(op_time.ratio(26.0, 39.0), 2.0 / 3.0)
 
+    def test_least_times_both_orders(self):
+        first = op_time.least_times([("schematic", 30.0), ("extracted", 50.0),
+                                     ("extracted", 40.0), ("schematic", 35.0)])
+        second = op_time.least_times([("schematic", 35.0), ("extracted", 40.0),
+                                      ("extracted", 50.0), ("schematic", 30.0)])
+        self.assertEqual(first, {"schematic": 30.0, "extracted": 40.0})
+        self.assertEqual(second, first)
+
+    def test_least_times_one_run_fails(self):
+        with self.assertRaises(op_time.TimeError):
+            op_time.least_times([("schematic", 30.0), ("extracted", 40.0), ("schematic", 31.0)])
+
+    def test_least_times_garbled_fails(self):
+        with self.assertRaises(op_time.TimeError):
+            op_time.least_times([("schematic", 30.0), ("extracted", float("nan")),
+                                 ("extracted", 40.0), ("schematic", 31.0)])
+        with self.assertRaises(op_time.TimeError):
+            op_time.least_times([("schematic", 30.0), ("extracted", 0.0),
+                                 ("extracted", 40.0), ("schematic", 31.0)])
+
+    def test_order_is_balanced(self):
+        # each netlist runs four times, and as often in each half
+        order = op_time.ORDER
+        self.assertEqual(order.count("schematic"), 4)
+        self.assertEqual(order.count("extracted"), 4)
+        self.assertEqual(order[:4].count("schematic"), 2)
+        positions = [index for index, name in enumerate(order) if name == "schematic"]
+        self.assertEqual(sum(positions), sum(range(len(order))) / 2)
+
     def test_ratio_of_nothing_fails(self):
         with self.assertRaises(op_time.TimeError):
             op_time.ratio(10.0, 0.0)
