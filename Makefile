@@ -33,7 +33,7 @@ test: unit tmc layout
 # ============================================================================
 # Crossings of the supply and temperature ranges, outside CI
 # ============================================================================
-crossings: tmc
+crossings: tmc layout
 	$(PYTHON) bench/crossings/run_crossings.py
 
 # ============================================================================

@@ -464,25 +464,36 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the drawn mirror array")
     parser.add_argument("--geom", default=DEFAULT_GEOM, help="geometry record of the array")
     parser.add_argument("--cell", default=DEFAULT_CELL, help="cell whose MOS devices are counted")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--geometry-only", action="store_true",
+                      help="the figures of the geometry record, no device count")
+    mode.add_argument("--count-only", action="store_true",
+                      help="the device count of $SIGNOFF_NETLIST alone, which must be set")
     options = parser.parse_args(argv)
 
+    netlist = None if options.geometry_only else os.environ.get("SIGNOFF_NETLIST")
     try:
-        geometry = read_geometry(options.geom)
-        figures, table = layout_figures(geometry)
-        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if options.count_only:
+            if not netlist:
+                raise LayoutError("SIGNOFF_NETLIST is not set, so there is nothing to count")
+            geometry = None
+        else:
+            geometry = read_geometry(options.geom)
+            figures, table = layout_figures(geometry)
         devices = read_device_count(netlist, options.cell) if netlist else None
     except LayoutError as error:
         print(f"layout_figures: error: {error}", file=sys.stderr)
         return 1
 
-    print_table(geometry, table)
-    for name in ("sense_offset_mv", "rep_offset_mv", "channel_offset_mv",
-                 "centroid_um", "return_mohm"):
-        print(f"{name} = {figures[name]:.6g}")
-    if devices is None:
-        print("note: SIGNOFF_NETLIST is not set, so mos_devices is not counted")
-    else:
+    if geometry is not None:
+        print_table(geometry, table)
+        for name in ("sense_offset_mv", "rep_offset_mv", "channel_offset_mv",
+                     "centroid_um", "return_mohm"):
+            print(f"{name} = {figures[name]:.6g}")
+    if devices is not None:
         print(f"mos_devices = {devices}")
+    elif not options.geometry_only:
+        print("note: SIGNOFF_NETLIST is not set, so mos_devices is not counted")
     return 0
 
 

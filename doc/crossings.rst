@@ -42,6 +42,11 @@ schematic netlists. No run printed "Unable to determine the value",
 "Transient op started", a failed measure or an error, and every run
 printed its figures.
 
+These runs predate the drawn array in the whole-circuit benches and the
+rshunt option (design notes 16 and 17): they used the schematic array and
+the options "method=gear reltol=1e-4 trtol=1 noopiter". They were not run
+again on the extracted array.
+
 3 Whole circuit
 ===============
 

@@ -172,3 +172,95 @@ fixed at its cause.
 * The kit's nf = 2 cell is drain, source, drain, so its shared source strip
   would carry twice a centre finger's current. The main device is wired
   source, drain, source, so every source strip carries one finger.
+
+16 Whole-circuit benches on the extracted array
+===============================================
+
+Once signoff/valsink.toml gave valsink_array its layout key, every
+whole-circuit bench simulates Magic's extraction of the drawn array (620
+MOS devices and about 2,000 wiring capacitors) in place of its schematic.
+Three changes came with it.
+
+* The extraction carries the array's own wiring: 4.4 pF on the gate,
+  6.4 pF on vcasc, 2.7 pF on each LED bus and 46 fF on sd and rd (sums of
+  the extracted capacitors on each net). The estimated wire loads of
+  valsink_core.spice were 0.3, 0.25, 0.2, 0.06 and 0.06 pF for the whole
+  route, array included; they now hold only the routes between the blocks
+  (50 fF on gate and vcasc, 100 fF on each LED pin, 40 fF on sd and rd).
+* The channel units are alike, so LVS pairs their inner nets arbitrarily
+  and signoff leaves them unnamed (net_...). The layout labels the inner
+  nets of channel unit a1 on Metal3, and the enable bench reads the stack
+  voltages through xa1_nc and xa1_nm.
+* At ss_cold, VDD 3.0 V, with the LED pins forced by a source, the first
+  operating point of dc_led and dc_vdd failed: dynamic and true gmin
+  stepping, source stepping and the transient fallback all failed, and
+  each run spent nearly 10 minutes doing so. The schematic array had
+  converged there. With rshunt = 1e12 in [spice], a 1 TOhm resistor from
+  every node to ground, the same point converges by dynamic gmin stepping
+  (1,524 iterations). At 3.6 V such a resistor carries 3.6 pA, under a
+  millionth of the smallest current that a row holds. Raising itl1 and
+  itl2 also converged the point, but took 5,353 iterations.
+
+17 Operating point time, extracted against schematic
+====================================================
+
+Magic extracts every finger as a device, so the extracted array has twice
+the schematic's MOS evaluations (620 against 310 after ng) and about 2,200
+more circuit equations (11,008 against 8,838 in the op bench), about seven
+inner nodes of the PSP model per added device. The op bench's two
+operating points, both by gmin stepping, took 1,785 iterations on the
+extracted array and 1,677 on the schematic.
+
+Single runs of one netlist on this machine differed by up to 15% in CPU
+time, and one ratio taken from one run of each read between 1.25 and 1.72
+on the same netlists. bench/op_time.py therefore runs the netlists in the
+order A B B A B A A B and divides the least of the four extracted times by
+the least of the four schematic times. The ratio in the CI run is given in
+the README.
+
+18 Unit sigma from the mismatch runs
+====================================
+
+The channel mismatch (I1 - I2) / mean averages 48 units a channel, so its
+sigma is sigma_u * sqrt(2/48); the replica error 48 I_rep / mean - 1 sets
+one unit against 96, so its sigma is sigma_u * sqrt(1 + 1/96). A sigma
+from 30 samples has a standard error of about 13%. The following figures
+come from the mismatch bench at tt (30 fixed seeds) and from
+bench/unit_sigma.py (the array alone with its gate forced for 0.506 mA a
+unit, 300 fixed seeds, standard error 4%).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - Channel sigma
+     - Unit sigma from channels
+     - Unit sigma from replica
+   * - whole circuit, schematic array, 30 samples
+     - 0.062%
+     - 0.30%
+     - 0.42%
+   * - whole circuit, extracted array, 30 samples
+     - 0.108%
+     - 0.53%
+     - 0.42%
+   * - array alone, schematic, 300 samples
+     - 0.096%
+     - 0.47%
+     - 0.46%
+   * - array alone, extracted, 300 samples
+     - 0.089%
+     - 0.43%
+     - 0.42%
+
+With 300 samples the channel and replica figures agree within 4% on each
+netlist, inside the 4% standard error, so the units are independent and no shared term enters the
+channels. The extracted unit is 7 to 9% better than the schematic one,
+which is the kit's model at work: its length mismatch (3 nm, not scaled
+with area) is drawn once per device, once for the schematic's ng = 2 main
+device and once per finger in the extraction, where the two fingers
+average it. The 30-sample channel figures lie 2.7 standard errors below
+(schematic) and 1.7 above (extracted) the 300-sample ones; they are the
+spread of 30 samples, not a property of either netlist, and the rows hold
+3 sigma of 1.5% and 2%, far above both.

@@ -133,7 +133,7 @@ The following table lists every serious case with its fix and coverage.
      - serious
      - 100 um fingers (2, 3 and 1 a unit), 620 devices drawn, op time
        ratio held at 1.5.
-     - ``layout.mos_devices`` (row mos_devices), ``op_time.ratio`` (row
+     - ``devices.mos_devices`` (row mos_devices), ``op_time.ratio`` (row
        op_time_ratio); both still read the schematic array
    * - L1
      - Capacitance-only extraction cannot tell a good placement from a
@@ -156,7 +156,7 @@ The following table lists every serious case with its fix and coverage.
        cap.
      - serious
      - No edge rows, a dummy tile at each row end.
-     - ``layout.mos_devices`` (row mos_devices)
+     - ``devices.mos_devices`` (row mos_devices)
    * - C4
      - The tester reads the set tap 39 mV low after the REPLICA state.
      - serious

@@ -269,6 +269,25 @@ class CommandLine(unittest.TestCase):
         self.assertNotIn("mos_devices =", result.stdout)
         self.assertIn("mos_devices is not counted", result.stdout)
 
+    def test_geometry_only_ignores_netlist(self):
+        result = run_script("--geom", case("tap_strap.geom"), "--geometry-only",
+                            netlist=case("array_small.spice"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("sense_offset_mv = 9.7051", result.stdout)
+        self.assertNotIn("mos_devices", result.stdout)
+
+    def test_count_only(self):
+        result = run_script("--geom", case("no_such.geom"), "--cell", "array_small", "--count-only",
+                            netlist=case("array_small.spice"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("mos_devices = 10", result.stdout)
+        self.assertNotIn("sense_offset_mv", result.stdout)
+
+    def test_count_only_without_netlist_fails(self):
+        result = run_script("--cell", "array_small", "--count-only")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("mos_devices =", result.stdout)
+
     def test_bad_record_exits_non_zero(self):
         for name in ("garbled.geom", "unknown_layer.geom", "unreachable.geom", "no_such.geom"):
             result = run_script("--geom", case(name))
