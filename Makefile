@@ -24,11 +24,24 @@ func: tmc
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
+# The configurations run side by side: the array's DRC, LVS and extraction
+# fill the cores while the whole-circuit run extracts the array on one core.
+# Each run's output is printed whole when both have ended.
 test: unit tmc layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs; \
+	pids=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	    cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # ============================================================================
 # Crossings of the supply and temperature ranges, outside CI

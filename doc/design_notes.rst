@@ -212,8 +212,8 @@ operating points, both by gmin stepping, took 1,785 iterations on the
 extracted array and 1,677 on the schematic.
 
 Single runs of one netlist on this machine differed by up to 15% in CPU
-time, and one ratio taken from one run of each read between 1.25 and 1.72
-on the same netlists. bench/op_time.py therefore runs the netlists in the
+time, and ratios taken from one or two runs of each read between 1.25 and
+1.72 on the same netlists. bench/op_time.py therefore runs the netlists in the
 order A B B A B A A B and divides the least of the four extracted times by
 the least of the four schematic times. The ratio in the CI run is given in
 the README.
@@ -264,3 +264,21 @@ average it. The 30-sample channel figures lie 2.7 standard errors below
 (schematic) and 1.7 above (extracted) the 300-sample ones; they are the
 spread of 30 samples, not a property of either netlist, and the rows hold
 3 sigma of 1.5% and 2%, far above both.
+
+19 CI time with the extracted array
+===================================
+
+With the extracted array in every whole-circuit bench, a clean-clone
+``.ci/run`` of commit d029475 took 1,912 s of wall time and 8,057 s of CPU
+time on 8 cores, the configurations run one after the other. The
+valsink run spent its first 300 s extracting the array on one core, and
+the valsink_array run then spent 342 s on DRC, LVS and its extraction.
+``make test`` now runs the two configurations side by side, so that the
+second fills the idle cores of the first.
+
+Of the valsink run's 7,536 s of bench CPU, trim took 2,171 s, seq 1,216 s,
+enable 1,090 s, op 472 s, op_time 451 s, func 451 s and stb 433 s. An
+operating point of the whole circuit takes about 2,100 Newton iterations of
+gmin stepping at tt. In one trial on the op bench at tt, gminfactor=100 cut
+that to 1,332 iterations and the same currents; it has not been tried at
+the other corners and crossings, so it is not in [spice] yet.

@@ -108,10 +108,12 @@ The following table lists every serious case with its fix and coverage.
      - The trimmed current, mismatch and ATEST rows can pass on the
        schematic array while the drawn array misses them.
      - serious
-     - The array's analog configuration must run trim, mismatch and
-       atest on the whole core with the extracted array. The three rows
-       stay pending until those runs pass.
-     - ``signoff/pending`` (array not drawn yet)
+     - The array is drawn, and signoff/valsink.toml gives it its layout
+       key, so trim, mismatch and atest run on the whole core with the
+       extracted array.
+     - ``trim.iled_ma``, ``mismatch.mismatch_pct`` and
+       ``atest.match_pct`` (rows trimmed_current, channel_mismatch,
+       atest_match) on the extracted array in CI
    * - C1
      - The stability bench read a vector of an older plot, so its 3.6 V
        case ran at the 0.7 V supply.
@@ -134,7 +136,7 @@ The following table lists every serious case with its fix and coverage.
      - 100 um fingers (2, 3 and 1 a unit), 620 devices drawn, op time
        ratio held at 1.5.
      - ``devices.mos_devices`` (row mos_devices), ``op_time.ratio`` (row
-       op_time_ratio); both still read the schematic array
+       op_time_ratio), both on the extracted array
    * - L1
      - Capacitance-only extraction cannot tell a good placement from a
        bad one.
