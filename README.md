@@ -111,7 +111,7 @@ The tools are ngspice 45, Yosys, Icarus Verilog, Magic, Python 3 with numpy and 
 | `make test` | unit tests of the bench scripts and the netlist writer, the layout, then `signoff run` on every configuration in signoff/, side by side |
 | `.ci/run` | installs make and Python where missing, then `make clean` and `make test` |
 
-CI_TIME_PLACEHOLDER
+`.ci/run` of commit d029475 took 1912 s of wall time and 8057 s of CPU time (user and system, printed by `.ci/run`) on 8 cores in a clean clone, with the two configurations run one after the other; `make test` now runs them side by side (design note 19).
 
 ## 5 Layout of the project
 
