@@ -274,7 +274,8 @@ time on 8 cores, the configurations run one after the other. The
 valsink run spent its first 300 s extracting the array on one core, and
 the valsink_array run then spent 342 s on DRC, LVS and its extraction.
 ``make test`` now runs the two configurations side by side, so that the
-second fills the idle cores of the first.
+second fills the idle cores of the first. The clean-clone run of commit 554bb6d,
+so arranged, took 1,445 s of wall time and 7,389 s of CPU time.
 
 Of the valsink run's 7,536 s of bench CPU, trim took 2,171 s, seq 1,216 s,
 enable 1,090 s, op 472 s, op_time 451 s, func 451 s and stb 433 s. An

@@ -24,7 +24,7 @@ The analog blocks are hand-written SPICE on the kit's sg13_hv MOS, rppd and cap_
 
 ## 2 Results
 
-The tables below give every row of both sign-off configurations with its worst figure over the corners tt, ss_cold and ff_hot, from the clean-clone `.ci/run` of commit d029475 started at 17:57 UTC on 2026-12-23, in ngspice 45. In that run valsink ended SIGNOFF OPEN (33 of 39 rows met; the six misses are the model and controller rows, all in `signoff/pending`; the three planted faults were caught) and valsink_array ended SIGNOFF PASS (DRC, LVS and array_match).
+The tables below give every row of both sign-off configurations with its worst figure over the corners tt, ss_cold and ff_hot, from the clean-clone `.ci/run` of commit 554bb6d started at 18:35 UTC on 2026-12-23, in ngspice 45 (the commits after it change only the README and the design notes). In that run valsink ended SIGNOFF OPEN (33 of 39 rows met; the six misses are the model and controller rows, all in `signoff/pending`; the three planted faults were caught) and valsink_array ended SIGNOFF PASS (DRC, LVS and array_match).
 
 Each figure is tagged by the netlist it comes from:
 - *extracted array*: Magic's extraction of the drawn mirror array (620 MOS devices and their wiring capacitance), with the other blocks and the controller's cells as schematics. Every whole-circuit bench of signoff/valsink.toml simulates it.
@@ -78,9 +78,9 @@ These rows hold the cases of the design review (doc/design_review.rst) and the d
 | sense_offset, replica_offset | +-0.375 mV | -0.0112 mV, -0.0069 mV | high resistance, 90 C | drawn layout | met |
 | centroid | at most 0.1 um | 5.7e-14 um | | drawn layout | met |
 | mos_devices | at most 700 | 620 | | extracted array | met |
-| op_time_ratio | at most 1.5 | 1.236 | tt | extracted array against schematic | met |
+| op_time_ratio | at most 1.5 | 1.359 | tt | extracted array against schematic | met |
 
-The extracted array holds 620 MOS devices, 32 of them shorted dummies. The op bench's CPU time on it is 1.236 times that on the schematic array (the least of four runs of each, design note 17); ratios from one or two runs of each netlist read 1.25 to 1.72 while the bench was being made.
+The extracted array holds 620 MOS devices, 32 of them shorted dummies. The op bench's CPU time on it is 1.359 times that on the schematic array (the least of four runs of each, design note 17; 36.99 s against 50.26 s). The run of commit d029475 gave 1.236, and ratios from one or two runs of each netlist read 1.25 to 1.72 while the bench was being made.
 
 ### 2.3 signoff/valsink_array.toml
 
@@ -111,7 +111,7 @@ The tools are ngspice 45, Yosys, Icarus Verilog, Magic, Python 3 with numpy and 
 | `make test` | unit tests of the bench scripts and the netlist writer, the layout, then `signoff run` on every configuration in signoff/, side by side |
 | `.ci/run` | installs make and Python where missing, then `make clean` and `make test` |
 
-`.ci/run` of commit d029475 took 1912 s of wall time and 8057 s of CPU time (user and system, printed by `.ci/run`) on 8 cores in a clean clone, with the two configurations run one after the other; `make test` now runs them side by side (design note 19).
+`.ci/run` of commit 554bb6d took 1445 s of wall time and 7389 s of CPU time (user and system of every finished child, printed by `.ci/run`) on 8 cores in a clean clone, with the two configurations side by side; the valsink run took 1412 s of it. The run of commit d029475, with the configurations one after the other, took 1912 s and 8057 s (design note 19).
 
 ## 5 Layout of the project
 
