@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------------
 * Reset released at 10 us. Key 8'hA5, MSB first, on the rising TCK edges
 * from 20.5 to 27.5 us. TDI high steps to REPLICA at 28.5 us, SET at
-* 48.5 us, GATE at 78.5 us and OFF at 108.5 us. TDI low leaves test mode
-* at 113.5 us. SET and GATE dwell 30 us, six time constants of a 100 pF
-* meter cable behind the 50 kOhm isolation.
+* 48.5 us, GATE at 78.5 us and OFF at 128.5 us. TDI low leaves test mode
+* at 133.5 us. SET dwells 30 us after a precharge of the meter line, GATE
+* 50 us from the tap voltage, about eight time constants of the 100 pF
+* cable behind the 60 kOhm isolation.
 
 Vrst   rst_force 0 PWL(0 0 10u 0 10.002u {vddd})
 Vtck   tck_force 0 PWL(0 0 20.5u 0 20.502u {vddd} 21.000u {vddd} 21.002u 0
@@ -15,11 +16,11 @@ Vtck   tck_force 0 PWL(0 0 20.5u 0 20.502u {vddd} 21.000u {vddd} 21.002u 0
 + 26.000u {vddd} 26.002u 0 26.5u 0 26.502u {vddd} 27.000u {vddd} 27.002u 0
 + 27.5u 0 27.502u {vddd} 28.000u {vddd} 28.002u 0 28.5u 0 28.502u {vddd}
 + 29.000u {vddd} 29.002u 0 48.5u 0 48.502u {vddd} 49.000u {vddd} 49.002u 0
-+ 78.5u 0 78.502u {vddd} 79.000u {vddd} 79.002u 0 108.5u 0 108.502u {vddd}
-+ 109.000u {vddd} 109.002u 0 113.5u 0 113.502u {vddd} 114.000u {vddd} 114.002u 0)
++ 78.5u 0 78.502u {vddd} 79.000u {vddd} 79.002u 0 128.5u 0 128.502u {vddd}
++ 129.000u {vddd} 129.002u 0 133.5u 0 133.502u {vddd} 134.000u {vddd} 134.002u 0)
 Vtdi   tdi_force 0 PWL(0 0 20.0u 0 20.002u {vddd} 21.0u {vddd} 21.002u 0
 + 22.0u 0 22.002u {vddd} 23.0u {vddd} 23.002u 0 25.0u 0 25.002u {vddd}
-+ 26.0u {vddd} 26.002u 0 27.0u 0 27.002u {vddd} 113.0u {vddd} 113.002u 0)
++ 26.0u {vddd} 26.002u 0 27.0u 0 27.002u {vddd} 133.0u {vddd} 133.002u 0)
 
 Rrst   rst_force rst_n 1k
 Rtck   tck_force tck   1k

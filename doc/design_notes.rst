@@ -283,3 +283,25 @@ operating point of the whole circuit takes about 2,100 Newton iterations of
 gmin stepping at tt. In one trial on the op bench at tt, gminfactor=100 cut
 that to 1,332 iterations and the same currents; it has not been tried at
 the other corners and crossings, so it is not in [spice] yet.
+
+20 Tester readings of the tap and gate
+======================================
+
+In the function run the meter read the set tap 39 mV low, 6% of the
+0.6 V drop, after the 30 us SET dwell. The force unit was released at the
+end of REPLICA, so the replica unit pulled the line to 0 V, and in SET the
+100 pF cable charged from the tap through the 60 kOhm isolation (a time
+constant of about 6 us). The 10 MOhm meter added a divider error of about
+16 mV on its own.
+
+The procedure now moves the force from 1.5 V to the VREF level (VDD -
+0.6 V) at the end of the REPLICA reading, keeps it on across the step to
+SET and releases it 1 us later, so the line starts within a millivolt of
+the tap. The meter must have at least 1 GOhm of input resistance, and the
+GATE reading dwells 50 us, because the line starts there from the tap
+voltage. In the function run at tt (ran with this commit's func.sp) the
+SET reading came within -0.027% of the drop and the GATE reading within
+0.63 mV. The step into GATE still lifts the channel current by up to 14%
+for about 2 us while the line discharges into the gate, and the step into
+SET moves it by -1.5% for about a microsecond. Both have settled long
+before the states' readings, which the row tester_disturbance holds.

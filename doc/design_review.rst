@@ -79,8 +79,8 @@ The following table lists every serious case with its fix and coverage.
      - Instruments left on ATEST inject into the tap or pull the gate
        between mux states.
      - serious
-     - 50 kOhm isolation, break-before-make, ATEST released before
-       leaving REPLICA.
+     - 50 kOhm isolation, break-before-make, ATEST held at the VREF
+       level, not 1.5 V, across the step from REPLICA to SET.
      - ``func.disturb_pct`` (row tester_disturbance)
    * - R9
      - A trim through the controller as a transient would take more
@@ -162,9 +162,11 @@ The following table lists every serious case with its fix and coverage.
    * - C4
      - The tester reads the set tap 39 mV low after the REPLICA state.
      - serious
-     - Not fixed yet. The trim procedure is to give a precharge, dwell
-       or meter that reads the tap within 1%.
-     - ``signoff/pending`` (datasheet_trim)
+     - The tester moves its force to the VREF level before leaving
+       REPLICA and releases it after the step to SET, reads SET after
+       30 us and GATE after 50 us, with a meter of at least 1 GOhm.
+     - ``func.set_error_pct`` and ``func.gate_error_mv`` (rows
+       set_reading, gate_reading), datasheet trim procedure
 
 The minor findings of the second round are handled as follows. The sense
 and replica units put one main finger in each row, cross-coupled, so their
