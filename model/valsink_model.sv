@@ -1,0 +1,272 @@
+// ----------------------------------------------------------------------------
+// valsink_model.sv    real-number model of Valsink
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module valsink_model (
+    input  real        vdd,          // V, analog supply
+    input  real        vref,         // V, bench reference (VDD - 0.6 V in normal use)
+    input  real        temp_c,       // die temperature, C
+    input  real        v_led1,       // V, LED1 pin
+    input  real        v_led2,       // V, LED2 pin
+    input  real        v_atest,      // V, forced on ATEST by the tester (REPLICA)
+    input  logic       en,
+    input  logic [4:0] trim,
+    input  logic       sel_rep,
+    input  logic       sel_set,
+    input  logic       sel_gate,
+    output real        i_led1,       // A, into LED1
+    output real        i_led2,       // A, into LED2
+    output real        i_atest,      // A, into ATEST at v_atest (REPLICA, else 0)
+    output real        v_atest_open, // V, ATEST unloaded (tap in SET, gate in GATE, else 0)
+    output real        r_atest       // Ohm, source resistance of ATEST in SET and GATE
+);
+
+    // ========================================================================
+    // Parameters
+    // ========================================================================
+    localparam int  CODES     = 32;
+    localparam real TEMP_REF  = 27.0;
+    localparam real PIN_MID   = 1.5;
+    localparam real PIN_LOW   = 0.7;
+    localparam int  SCALARS   = 14;
+    localparam int  PASSES    = 6;
+
+    // set network, VDD to the tap, at TEMP_REF
+    real set_ohm [0:CODES-1];
+    real set_tc1 [0:CODES-1];
+    real set_tc2 [0:CODES-1];
+
+    // amplifier
+    real amp_offset_v;
+    real amp_gate_v;
+    real amp_gain;
+    real clamp_gate_v;
+
+    // mirror array, unit currents with every drain at PIN_MID
+    real gate_vt_v;
+    real gate_k;
+    real ratio_1;
+    real ratio_2;
+    real ratio_replica;
+    real drain_slope_low;
+    real drain_slope_high;
+
+    // test mux
+    real mux_replica_ohm;
+    real mux_set_ohm;
+    real mux_gate_ohm;
+
+    bit loaded = 0;
+
+    // ========================================================================
+    // Parameter file
+    // ========================================================================
+    string scalar_names [0:SCALARS-1] = '{
+        "amp_offset_v", "amp_gate_v", "amp_gain", "clamp_gate_v",
+        "gate_vt_v", "gate_k_a_per_v2", "ratio_1", "ratio_2", "ratio_replica",
+        "drain_slope_low_per_v", "drain_slope_high_per_v",
+        "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm"};
+
+    bit scalar_seen [0:SCALARS-1];
+    bit code_seen   [0:3*CODES-1];
+
+    function automatic void set_scalar(input int index, input real value);
+        case (index)
+            0:  amp_offset_v     = value;
+            1:  amp_gate_v       = value;
+            2:  amp_gain         = value;
+            3:  clamp_gate_v     = value;
+            4:  gate_vt_v        = value;
+            5:  gate_k           = value;
+            6:  ratio_1          = value;
+            7:  ratio_2          = value;
+            8:  ratio_replica    = value;
+            9:  drain_slope_low  = value;
+            10: drain_slope_high = value;
+            11: mux_replica_ohm  = value;
+            12: mux_set_ohm      = value;
+            13: mux_gate_ohm     = value;
+        endcase
+    endfunction
+
+    // Returns 0 for a name the model does not know.
+    function automatic bit store(input string file, input int line_number,
+                                 input string name, input real value);
+        for (int index = 0; index < SCALARS; index++)
+            if (name == scalar_names[index]) begin
+                if (scalar_seen[index])
+                    $fatal(1, "%s:%0d: %s given twice", file, line_number, name);
+                scalar_seen[index] = 1;
+                set_scalar(index, value);
+                return 1;
+            end
+        for (int code = 0; code < CODES; code++) begin
+            if (name == $sformatf("set_ohm_%0d", code)) begin
+                if (code_seen[code])
+                    $fatal(1, "%s:%0d: %s given twice", file, line_number, name);
+                code_seen[code] = 1;
+                set_ohm[code] = value;
+                return 1;
+            end
+            if (name == $sformatf("set_tc1_%0d", code)) begin
+                if (code_seen[CODES + code])
+                    $fatal(1, "%s:%0d: %s given twice", file, line_number, name);
+                code_seen[CODES + code] = 1;
+                set_tc1[code] = value;
+                return 1;
+            end
+            if (name == $sformatf("set_tc2_%0d", code)) begin
+                if (code_seen[2*CODES + code])
+                    $fatal(1, "%s:%0d: %s given twice", file, line_number, name);
+                code_seen[2*CODES + code] = 1;
+                set_tc2[code] = value;
+                return 1;
+            end
+        end
+        return 0;
+    endfunction
+
+    initial begin : read_parameters
+        string file, line, name, text, extra;
+        int    handle, line_number, count, cut;
+        real   value;
+
+        if (!$value$plusargs("params=%s", file))
+            $fatal(1, "valsink_model: no +params=FILE given");
+        handle = $fopen(file, "r");
+        if (handle == 0)
+            $fatal(1, "valsink_model: cannot open %s", file);
+
+        line_number = 0;
+        while ($fgets(line, handle)) begin
+            line_number++;
+            cut = line.len();
+            for (int index = 0; index < line.len(); index++)
+                if (line[index] == "#") begin
+                    cut = index;
+                    break;
+                end
+            if (cut == 0)
+                continue;
+            line = line.substr(0, cut - 1);
+
+            count = $sscanf(line, "%s %s %s", name, text, extra);
+            if (count <= 0)
+                continue;
+            if (count != 2)
+                $fatal(1, "%s:%0d: expected 'name value': %s", file, line_number, line);
+            if ($sscanf(text, "%f%s", value, extra) != 1)
+                $fatal(1, "%s:%0d: %s is not a number: %s", file, line_number, name, text);
+            if (!store(file, line_number, name, value))
+                $fatal(1, "%s:%0d: unknown parameter %s", file, line_number, name);
+        end
+        $fclose(handle);
+
+        for (int index = 0; index < SCALARS; index++)
+            if (!scalar_seen[index])
+                $fatal(1, "%s: parameter %s is missing", file, scalar_names[index]);
+        for (int code = 0; code < CODES; code++)
+            if (!code_seen[code] || !code_seen[CODES + code] || !code_seen[2*CODES + code])
+                $fatal(1, "%s: set network parameters of code %0d are missing", file, code);
+        if (amp_gain <= 0.0 || gate_k <= 0.0)
+            $fatal(1, "%s: amp_gain and gate_k_a_per_v2 must be positive", file);
+
+        loaded = 1;
+    end
+
+    // ========================================================================
+    // Block equations
+    // ========================================================================
+    function automatic real tap_ohm(input int code, input real temp);
+        real delta = temp - TEMP_REF;
+        return set_ohm[code] * (1.0 + set_tc1[code]*delta + set_tc2[code]*delta*delta);
+    endfunction
+
+    // unit current at drain voltage v over that at PIN_MID
+    function automatic real drain_gain(input real v);
+        if (v >= PIN_MID)
+            return 1.0 + drain_slope_high*(v - PIN_MID);
+        if (v >= PIN_LOW)
+            return 1.0 + drain_slope_low*(v - PIN_MID);
+        // below the pin range the stack leaves saturation, taken as linear to zero
+        return (1.0 + drain_slope_low*(PIN_LOW - PIN_MID)) * (v > 0.0 ? v : 0.0) / PIN_LOW;
+    endfunction
+
+    function automatic real unit_current(input real v_gate);
+        return v_gate > gate_vt_v ? gate_k * (v_gate - gate_vt_v)**2 : 0.0;
+    endfunction
+
+    function automatic real gate_for(input real i_unit);
+        return gate_vt_v + $sqrt(i_unit / gate_k);
+    endfunction
+
+    // ========================================================================
+    // Loop, channels and test mux
+    // ========================================================================
+    real r_tap, r_string, v_tap, v_gate, v_sd, v_rd, i_sense, i_unit, i_limit;
+    bit  on, state_rep, state_set, state_gate;
+
+    always @* begin
+        on = loaded && en === 1'b1;
+
+        // a mux state that is not one-hot leaves ATEST isolated
+        state_rep  = on && sel_rep === 1'b1 && sel_set !== 1'b1 && sel_gate !== 1'b1;
+        state_set  = loaded && sel_set === 1'b1 && sel_rep !== 1'b1 && sel_gate !== 1'b1;
+        state_gate = loaded && sel_gate === 1'b1 && sel_rep !== 1'b1 && sel_set !== 1'b1;
+
+        i_sense = 0.0;
+        i_unit  = 0.0;
+        v_gate  = 0.0;
+        r_tap   = 0.0;
+
+        if (on && !$isunknown(trim)) begin
+            r_tap    = tap_ohm(trim, temp_c);
+            r_string = tap_ohm(0, temp_c);
+
+            // largest sense current, gate on the clamp
+            i_unit = unit_current(clamp_gate_v);
+            v_sd   = vdd;
+            for (int pass = 0; pass < PASSES; pass++) begin
+                i_limit = i_unit * drain_gain(v_sd);
+                v_sd    = vdd - i_limit * r_string;
+            end
+
+            // regulation: V_tap = VREF + offset + finite-gain error
+            if (vdd - vref - amp_offset_v > 0.0) begin
+                v_gate = amp_gate_v;
+                for (int pass = 0; pass < PASSES; pass++) begin
+                    v_tap   = vref + amp_offset_v + (v_gate - amp_gate_v) / amp_gain;
+                    i_sense = (vdd - v_tap) / r_tap;
+                    i_sense = i_sense < 0.0 ? 0.0 : i_sense > i_limit ? i_limit : i_sense;
+                    v_sd    = vdd - i_sense * r_string;
+                    i_unit  = i_sense / drain_gain(v_sd);
+                    v_gate  = gate_for(i_unit);
+                end
+            end
+
+            // with no current to regulate the amplifier pulls the gate to VSS
+            if (i_sense <= 0.0) begin
+                i_sense = 0.0;
+                i_unit  = 0.0;
+                v_gate  = 0.0;
+            end
+        end
+
+        v_tap  = vdd - i_sense * r_tap;
+        i_led1 = ratio_1 * i_unit * drain_gain(v_led1);
+        i_led2 = ratio_2 * i_unit * drain_gain(v_led2);
+
+        // replica drain sits below ATEST by the switch drop
+        i_atest = 0.0;
+        if (state_rep)
+            for (int pass = 0; pass < PASSES; pass++) begin
+                v_rd    = v_atest - i_atest * mux_replica_ohm;
+                i_atest = ratio_replica * i_unit * drain_gain(v_rd);
+            end
+
+        v_atest_open = state_set ? v_tap : state_gate ? v_gate : 0.0;
+        r_atest      = state_set ? mux_set_ohm : state_gate ? mux_gate_ohm : 0.0;
+    end
+
+endmodule
