@@ -45,10 +45,12 @@ module valsink_tmc (
                     shift_next = shifted;
                 end
             end
-            OFF:     state_next = tdi ? REPLICA : LOCKED;
-            REPLICA: state_next = tdi ? SET     : LOCKED;
-            SET:     state_next = tdi ? GATE    : LOCKED;
-            GATE:    state_next = tdi ? OFF     : LOCKED;
+            // if and else rather than ?:, which Icarus will not assign to
+            // an enum without a cast
+            OFF:     if (tdi) state_next = REPLICA; else state_next = LOCKED;
+            REPLICA: if (tdi) state_next = SET;     else state_next = LOCKED;
+            SET:     if (tdi) state_next = GATE;    else state_next = LOCKED;
+            GATE:    if (tdi) state_next = OFF;     else state_next = LOCKED;
             default: begin
                 state_next = LOCKED;
                 shift_next = 8'h00;
