@@ -305,3 +305,19 @@ SET reading came within -0.027% of the drop and the GATE reading within
 for about 2 us while the line discharges into the gate, and the step into
 SET moves it by -1.5% for about a microsecond. Both have settled long
 before the states' readings, which the row tester_disturbance holds.
+
+21 Larger gmin steps
+====================
+
+The CI's CPU time came near its 150-minute limit with the extracted array,
+and most of it goes into the gmin stepping of whole-circuit operating
+points (design note 19). The op bench's deck was run by hand, outside
+signoff, with gminfactor=100 against the default of 10, at the three
+corners, and then at every process corner with -20, 27 and 90 C and VDD
+3.0 and 3.6 V (18 cases). The dc_led and dc_vdd decks were run the same
+way at ss_cold and ff_hot. Every case converged without the transient
+fallback, the currents agreed with the default's to the printed digit,
+and the operating point took 29% less CPU at tt and 8 to 11% less at
+ss_cold and ff_hot (six runs side by side, so the times are rough).
+gminfactor=100 is now in [spice]. The crossings configuration keeps the
+default, because its cases were not rerun.
