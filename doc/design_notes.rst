@@ -312,12 +312,19 @@ before the states' readings, which the row tester_disturbance holds.
 The CI's CPU time came near its 150-minute limit with the extracted array,
 and most of it goes into the gmin stepping of whole-circuit operating
 points (design note 19). The op bench's deck was run by hand, outside
-signoff, with gminfactor=100 against the default of 10, at the three
-corners, and then at every process corner with -20, 27 and 90 C and VDD
-3.0 and 3.6 V (18 cases). The dc_led and dc_vdd decks were run the same
-way at ss_cold and ff_hot. Every case converged without the transient
-fallback, the currents agreed with the default's to the printed digit,
-and the operating point took 29% less CPU at tt and 8 to 11% less at
-ss_cold and ff_hot (six runs side by side, so the times are rough).
-gminfactor=100 is now in [spice]. The crossings configuration keeps the
+signoff, on the extracted array with a larger gminfactor than the default
+of 10. With gminfactor=100 an operating point took 29% less CPU at tt and 8
+to 11% less at ss_cold and ff_hot, but the schematic array gained more
+than the extracted one, and the ratio of the two op times that the row
+op_time_ratio holds rose from about 1.36 to 1.47 and 1.59 in two pairs of
+runs, against its limit of 1.5. With gminfactor=30 the two pairs gave
+ratios of 1.35 and 1.18 (1.36 and 1.33 with the default), and the
+extracted op took 22% less CPU at tt.
+
+gminfactor=30 was then run at every process corner with -20, 27 and 90 C
+and VDD 3.0 and 3.6 V (18 cases), and on the dc_led and dc_vdd decks at
+ss_cold and ff_hot. Every case converged without the transient fallback,
+and the currents agreed with the default's to the printed digit. It is
+now in [spice]. The times above come from runs side by side on a loaded
+machine, so they are rough. The crossings configuration keeps the
 default, because its cases were not rerun.
