@@ -65,5 +65,7 @@ let i2 = -i(vsupply2)
 set wr_singlescale
 set wr_vecnames
 wrdata enable.txt en i1 i2
+let gate = v(xdut.gate)
+wrdata enable_gate.txt gate
 .endc
 .end
