@@ -1,0 +1,5 @@
+# Test
+
+## 2 Results
+
+old table
