@@ -381,6 +381,8 @@ def write_rst(configs, commit, date, path):
         ".. " + "-" * 76,
         f".. From the {run_words(configs, commit, date)}.",
         "",
+        f"The figures of this section come from the {run_words(configs, commit, date)}.",
+        "",
     ]
     lines += legend_rst(configs)
     for title, rows, config in groups(configs):
