@@ -211,6 +211,9 @@ def draw_model(curves, folder, run):
         for temp, (xs, ys) in groups.items():
             axis.plot(xs, ys, marker="." if name == "trim_code" else None,
                       label=f"{temp:g} C")
+        if name == "trim_code":
+            from matplotlib.ticker import MaxNLocator
+            axis.xaxis.set_major_locator(MaxNLocator(integer=True))
         axis.set_xlabel(x_label)
         axis.set_ylabel("Channel current (mA)")
         axis.grid(True, alpha=0.3)
