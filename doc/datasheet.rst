@@ -9,19 +9,90 @@ Valsink datasheet
 1 Description
 =============
 
-Valsink sinks 24 mA into each of its two LED pins. An error amplifier holds
-0.6 V across a trimmed rppd set resistor of about 1.2 kOhm in the drain of a
-sense unit, and two arrays of 48 units copy the 0.5 mA sense current on the
-same gate. Every unit is a main device, a cascode and a drain-protection
-device, all sg13_hv_nmos. A 5-bit code trims the set resistor over about
-+-20% in steps of about 1.3%. A test mux brings the replica unit's drain,
-the set tap or the gate to the ATEST pin for a production tester, and a
-small controller on sg13g2_stdcell selects the mux state after a key on
-two pins.
+Valsink is a two-channel constant-current LED sink for IHP SG13G2. Each
+channel sinks 24 mA from its LED pin, set by one on-chip rppd resistor that
+is trimmed in production through a 5-bit code. A production tester trims
+and checks the part without LEDs, through an analog test pin.
 
-This edition of the datasheet covers the circuit with the drawn mirror
-array (section 5); the other blocks are schematics. The tester's full trim
-procedure and the model are not in it yet.
+The current is copied by a ratioed sense-FET loop. A two-stage Miller error
+amplifier drives the shared gate of one sense unit, one test replica unit
+and two arrays of 48 identical units. The sense unit draws its current from
+VDD through the set resistor, and the amplifier holds the drop from VDD to
+the selected tap equal to the 0.6 V reference VREF, which is taken below
+VDD. The sense current is then 0.6 V / 1.2 kOhm = 0.5 mA, and each channel
+carries 48 times that. Every unit is a stack of three sg13_hv_nmos devices:
+the main device on the shared gate, a cascode on the shared bias vcasc, and
+a drain-protection device whose gate is on VDD.
+
+1.1 Features
+------------
+
+* Two channels of 24 mA, each within 5% after one trim at 27 C, over VDD
+  3.0 to 3.6 V and -20 to 90 C.
+* LED pin range of 0.7 to 3.6 V, with at most 1% of current change over it.
+* Channel-to-channel mismatch of at most 1.5% at 3 sigma.
+* 5-bit trim of the set resistor over about +-20% in steps of about 1.3%.
+* Test mux to the ATEST pin for the replica current, the set tap and the
+  gate, selected by a keyed test-mode controller on two pins.
+* Current clamp below 40 mA per channel with VREF open or at 0 V.
+* Every output held off while the logic supply VDDD is absent.
+* Quiescent control current of at most 1.2 mA at typical.
+
+1.2 Block diagram
+-----------------
+
+The IP is built from the blocks shown below.
+
+.. code-block:: text
+
+     VDD ─┬───────────────┬──────────────────────────────┐
+          │ valsink_set    │                              │ VREF = VDD - 0.6 V
+          │ rppd string,   │                              │
+          │ 32 taps, tree ─┼──► tap ──► valsink_ea ◄──────┘
+          └── sd ◄─────────┘               │ gate
+                                           ▼
+     valsink_array   sense (sd)   replica (rd) ──► valsink_mux ──► ATEST
+                     48 units ──► LED1                ▲ tap, gate
+                     48 units ──► LED2                │ selects
+     IBIAS ──► valsink_bias ──► vcasc, amplifier bias │
+     EN, TRIM[4:0] ──► valsink_ls x6 ──► VDD-level controls
+     TCK, TDI, RST_N ──► valsink_tmc ──► valsink_ls x3 ─┘
+     VDDD ──► valsink_pok ──► clears every shifter while VDDD is absent
+
+The blocks have the following functions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - valsink_ea
+     - Error amplifier. NMOS input pair, PMOS second stage, Miller
+       cap_cmim with an rppd nulling resistor. EN low discharges the gate,
+       and a clamp keeps each channel below 40 mA in any state.
+   * - valsink_set
+     - Set network. An rppd string from VDD to the sense drain with 32
+       taps, and a tree of transmission gates, one level per trim bit, that
+       selects the tap fed to the amplifier. No set current flows through
+       a switch.
+   * - valsink_array
+     - Mirror array. Sense unit, replica unit, 2 x 48 channel units and
+       dummies, drawn in common centroid (section 9).
+   * - valsink_bias
+     - Cascode bias generator from IBIAS, for vcasc and the amplifier
+       bias. EN low holds vcasc at VDD.
+   * - valsink_mux
+     - Analog test mux. A transmission gate from the replica drain to
+       ATEST, and switches with 60 kOhm rppd isolation (typical) from the
+       tap and from the gate. Break-before-make between states.
+   * - valsink_ls
+     - Level shifter, one bit from VDDD to VDD with no static current.
+   * - valsink_pok
+     - VDDD detector in the VDD domain. Holds EN and every mux select off
+       and clears the shifters' latches while VDDD is below about 0.7 V.
+   * - valsink_tmc
+     - Test-mode controller, SystemVerilog on sg13g2_stdcell (section 7).
 
 2 Pins
 ======
@@ -79,9 +150,109 @@ The IP has the following pins. Logic pins are at the VDDD level.
    * - RST_N
      - logic in
      - VDDD
-     - controller reset, active low
+     - controller reset from the chip's power-on reset, active low
 
-2.1 Supply rules
+3 Ratings and operating conditions
+==================================
+
+3.1 Absolute maximum ratings
+----------------------------
+
+The limits below must never be exceeded. The IP has not been simulated
+beyond them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Condition
+     - Limit
+     - Held by
+   * - Voltage across any device of a channel unit, power-up and EN steps
+       included
+     - 3.6 V
+     - row stack_voltage
+   * - LED1, LED2 while VDD is absent
+     - 3.6 V
+     - supply rule, section 3.3
+   * - ATEST driven while VDD is absent
+     - never
+     - supply rule, section 3.3
+   * - Channel current in any state, VREF open or at 0 V included
+     - below 40 mA (clamp)
+     - rows vref_fault, powerup_peak
+
+3.2 Operating conditions
+------------------------
+
+The IP is specified over the following conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Range
+     - Note
+   * - VDD
+     - 3.0 to 3.6 V
+     -
+   * - VDDD
+     - 1.08 to 1.32 V
+     -
+   * - Temperature
+     - -20 to 90 C
+     -
+   * - LED1, LED2
+     - 0.7 to 3.6 V
+     - while conducting
+   * - VREF
+     - VDD - 0.6 V
+     - follows VDD
+   * - IBIAS
+     - 10 uA
+     - into the pin
+
+Every figure in section 4 is simulated at the three corners below. The
+process is the kit's, and resistors, capacitors and bipolar devices take
+the named case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 20 14 14 22
+
+   * - Corner
+     - MOS
+     - Res, cap
+     - VDD
+     - VDDD
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+   * - ss_cold
+     - ss
+     - wcs
+     - 3.0 V
+     - 1.08 V
+     - -20 C
+   * - ff_hot
+     - ff
+     - bcs
+     - 3.6 V
+     - 1.32 V
+     - 90 C
+
+Rows with conditions of their own (temperature or VDD) run them at each
+corner. The crossings of the ranges (fast devices hot at 3.0 V, slow
+devices cold at 3.6 V, and mixed device and passive corners) were run on
+the schematic array and are recorded in Valsink corner crossings,
+section 2.
+
+3.3 Supply rules
 ----------------
 
 An LED pin must not exceed 3.6 V while VDD is absent, so the LED supply
@@ -94,18 +265,97 @@ the supervisor holds EN and every mux select off, and it clears the level
 shifters' latches, so they stay off after VDDD returns until a valid input
 sets them.
 
-3 Operation
+4 Electrical characteristics
+============================
+
+The figures are simulated in ngspice 45 with the kit's models at the
+corners of section 3.2, and each is the worst over those corners unless
+its row says otherwise. The whole-circuit benches simulate Magic's
+extraction of the drawn mirror array with the other blocks as schematics.
+Each figure is tagged by the netlist it comes from. Rows marked stretch are
+printed and gate nothing. The tables are generated by doc/results_table.py
+from a ``signoff run`` report.
+
+.. include:: electrical.rst
+
+5 Typical performance curves
+============================
+
+5.1 Loop gain
+-------------
+
+Figure 1 shows the loop gain, broken at the gate by a Tian probe, with
+both LED pins on the LED load model (one white LED behind 1 m of cable).
+
+.. figure:: plots/loop_gain.png
+   :alt: loop gain magnitude and phase
+
+   Figure 1. Loop gain at tt on the extracted array, with the LED pins
+   near 0.7 V and near 3.6 V, from the stb bench
+   (``signoff sim signoff/valsink.toml stb --corner tt``) of commit
+   3fdc472 on 2026-12-23. The phase margin is 85.1 deg and 85.6 deg at a
+   unity-gain frequency of 0.664 MHz.
+
+5.2 Enable transient
+--------------------
+
+Figure 2 shows power-up with EN high, as VDD, VDDD and the LED supply ramp
+together over 10 us, and then EN low at 150 us and high again at 200 us.
+The LED supply puts the pins near 3.6 V.
+
+.. figure:: plots/enable.png
+   :alt: channel currents, gate and EN against time
+
+   Figure 2. Channel currents, gate and EN at tt on the extracted array,
+   from the enable bench (``signoff sim signoff/valsink.toml enable
+   --corner tt``) of commit 3fdc472 on 2026-12-23. The bench printed a
+   power-up peak of 36.2 mA, a start-up time of 16.3 us and a settling
+   time of 4.76 us after EN rises.
+
+During power-up the amplifier's first stage saturates while VDD ramps, and
+both channels rise to the clamp for a few microseconds after VDD is final.
+A soft start is to remove this peak.
+
+5.3 Model curves
+----------------
+
+The channel current against LED pin voltage, against VDD, against
+temperature after trim, and against trim code at -20, 27 and 90 C is drawn
+from the real-number model's curves by ``make plots``. The model is not
+built in this edition, so these curves are not drawn yet.
+
+6 Operation
 ===========
 
 With EN high, the controller locked and the mux off, each channel sinks 48
-times the sense current. With EN low the gate is at VSS, the cascode bias at
-VDD, and no channel conducts.
+times the sense current. The cascode holds the main device's drain as the
+LED pin moves, and the protection device takes the rest of the pin
+voltage, so the cascode sees about 2 V with the pin at 3.6 V and its
+impact ionisation stays low.
 
-After RST_N the controller is locked. TDI is shifted in on each rising TCK
-edge, and the edge that completes the key 8'hA5 (most significant bit
-first) enters test mode in state OFF. Each further rising edge with TDI
-high steps the mux through the following states, and an edge with TDI low
-leaves test mode.
+With EN low the gate is at VSS, the cascode bias at VDD, and no channel
+conducts. The gate is discharged over at least 100 ns, and the protection
+devices hold every cascode below VDD whatever the LED supply does.
+
+If VREF is open, a weak pull-up takes it to VDD. If VREF is open or at 0 V,
+the amplifier's clamp holds each channel below 40 mA, and the clamp stays
+clear of regulation at every trim code.
+
+7 Test mode
+===========
+
+7.1 Key and states
+------------------
+
+After RST_N the controller is locked. TDI is shifted into an 8-bit register
+on each rising TCK edge, and the edge that completes the key 8'hA5 (most
+significant bit first) enters test mode in state OFF and clears the
+register. Each further rising edge with TDI high steps the mux through OFF,
+REPLICA, SET, GATE and back to OFF, and an edge with TDI low returns to
+the locked state. The three selects are one-hot or all low, and every
+select is low while locked.
+
+The mux connects ATEST as follows in each state.
 
 .. list-table::
    :header-rows: 1
@@ -113,16 +363,60 @@ leaves test mode.
 
    * - State
      - ATEST
-   * - OFF
+   * - locked, OFF
      - isolated
    * - REPLICA
      - replica unit's drain, through a transmission gate
    * - SET
-     - set tap, through about 60 kOhm
+     - set tap, through 60 kOhm (typical)
    * - GATE
-     - gate, through about 60 kOhm
+     - gate, through 60 kOhm (typical)
 
-4 Trim
+7.2 Timing
+----------
+
+The whole-circuit function bench drives the controller with the tester
+sequence below, with 1 kOhm drivers and 10 pF of pin and cable capacitance
+on each pin. TCK has a period of 1 us during the key, and TDI changes
+0.5 us ahead of each rising edge. The following table gives the events of
+that sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Time
+     - Event
+     - State after
+   * - 0 to 10 us
+     - RST_N low
+     - locked
+   * - 10 us
+     - RST_N rises
+     - locked
+   * - 20.5 to 27.5 us
+     - 8 rising TCK edges, TDI 1 0 1 0 0 1 0 1
+     - OFF
+   * - 28.5 us
+     - rising TCK edge, TDI high
+     - REPLICA
+   * - 48.5 us
+     - rising TCK edge, TDI high
+     - SET
+   * - 78.5 us
+     - rising TCK edge, TDI high
+     - GATE
+   * - 108.5 us
+     - rising TCK edge, TDI high
+     - OFF
+   * - 113.5 us
+     - rising TCK edge, TDI low
+     - locked
+
+SET and GATE each dwell 30 us, six time constants of a 100 pF meter cable
+behind the isolation resistor, before they are read.
+
+8 Trim
 ======
 
 The trim is done at 27 C and VDD = 3.3 V with both LED pins forced to
@@ -133,10 +427,10 @@ The replica is then checked in REPLICA with ATEST held at 1.5 V, and ATEST
 is released before the mux steps on to SET and GATE, which are read with a
 high-impedance meter.
 
-5 Mirror array
-==============
+9 Mirror array layout
+=====================
 
-5.1 Floorplan
+9.1 Floorplan
 -------------
 
 The mirror array (layout/valsink_array.tcl, drawn in Magic with the kit's
@@ -155,15 +449,19 @@ VSS leaves through a slotted TopMetal2 grid with one exit point. The drawn
 array extracts to 620 MOS devices, 32 of them shorted dummies
 (``signoff extract signoff/valsink.toml valsink_array``, 2026-12-23).
 
-.. image:: valsink_array.png
+.. figure:: valsink_array.png
    :alt: mirror array layout
 
-5.2 Source return
+   Figure 3. The drawn mirror array, from the GDS of ``make layout``,
+   plotted by ``make layout-plot`` at commit ca0d3d0. The later changes
+   of the layout script add net labels only.
+
+9.2 Source return
 -----------------
 
 Extraction gives capacitance only, so the source return is computed from
-the drawn geometry: bench/layout_figures.py solves the resistance network of
-the drawn straps, plates and via stacks from the record that the layout
+the drawn geometry. bench/layout_figures.py solves the resistance network
+of the drawn straps, plates and via stacks from the record that the layout
 script writes, with every unit carrying 0.5 mA (48 mA in the array), at the
 kit's low, typical and high sheet and via resistances and at 27 C and 90 C.
 The following table gives the source potential of the sense and replica
@@ -224,3 +522,13 @@ about 0.3%.
 The centroids of the channel 1, channel 2 and replica main fingers lie on
 the sense centroid within 1e-13 um in x and y, also computed from the drawn
 layout by the same run.
+
+10 Real-number model
+====================
+
+A real-number SystemVerilog model of both channels and the test path
+stands in for the transistors in records too long for ngspice. Its
+parameters come from block simulations at each corner, made by the model
+bench (``model``) in the same sign-off run, and the row model_match holds
+its channel current within 1% of the transistors at every corner. The
+model and its bench are not built in this edition.
