@@ -24,6 +24,7 @@ The analog blocks are hand-written SPICE on the kit's sg13_hv MOS, rppd and cap_
 
 ## 2 Results
 
+<!-- results begin -->
 The tables below give every row of both sign-off configurations with its worst figure over the corners tt, ss_cold and ff_hot, from the clean-clone `.ci/run` of commit 554bb6d started at 18:35 UTC on 2026-12-23, in ngspice 45 (the commits after it change only the README and the design notes). In that run valsink ended SIGNOFF OPEN (33 of 39 rows met; the six misses are the model and controller rows, all in `signoff/pending`; the three planted faults were caught) and valsink_array ended SIGNOFF PASS (DRC, LVS and array_match).
 
 Each figure is tagged by the netlist it comes from:
@@ -80,8 +81,6 @@ These rows hold the cases of the design review (doc/design_review.rst) and the d
 | mos_devices | at most 700 | 620 | | extracted array | met |
 | op_time_ratio | at most 1.5 | 1.359 | tt | extracted array against schematic | met |
 
-The extracted array holds 620 MOS devices, 32 of them shorted dummies. The op bench's CPU time on it is 1.359 times that on the schematic array (the least of four runs of each, design note 17; 36.99 s against 50.26 s). The run of commit d029475 gave 1.236, and ratios from one or two runs of each netlist read 1.25 to 1.72 while the bench was being made.
-
 ### 2.3 signoff/valsink_array.toml
 
 | Check or row | Limit | Figure | Status |
@@ -90,7 +89,11 @@ The extracted array holds 620 MOS devices, 32 of them shorted dummies. The op be
 | lvs | layout matches spice/valsink_array.spice | matched | pass |
 | array_match | +-2% | 3.0e-8% at ff_hot | met at every corner, extracted array alone |
 
-The mirror array is drawn by `layout/valsink_array.tcl` (840 x 235 um, 0.197 mm2); datasheet section 5 gives its floorplan and its source return. The crossings of the supply and temperature ranges were run with `make crossings` on the schematic array and are recorded in doc/crossings.rst; they were not run again on the extracted array.
+<!-- results end -->
+
+The extracted array holds 620 MOS devices, 32 of them shorted dummies. The op bench's CPU time on it is 1.359 times that on the schematic array (the least of four runs of each, design note 17; 36.99 s against 50.26 s). The run of commit d029475 gave 1.236, and ratios from one or two runs of each netlist read 1.25 to 1.72 while the bench was being made.
+
+The mirror array is drawn by `layout/valsink_array.tcl` (840 x 235 um, 0.197 mm2); datasheet section 9 gives its floorplan and its source return. The crossings of the supply and temperature ranges were run with `make crossings` on the schematic array and are recorded in doc/crossings.rst; they were not run again on the extracted array.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
@@ -108,6 +111,8 @@ The tools are ngspice 45, Yosys, Icarus Verilog, Magic, Python 3 with numpy and 
 | `make layout` | draws the mirror array in Magic and writes build/layout/ (GDS, .mag and the geometry record) |
 | `make crossings` | runs each block's shortest bench and the whole-circuit op, dc_led, dc_vdd and stb at the four crossings, outside CI |
 | `make unit-sigma` | runs bench/unit_sigma.py on the schematic and the extracted array alone, 300 fixed seeds each, outside CI |
+| `make plots` | runs the stb and enable benches at tt and draws the datasheet's plots under doc/plots/ from them and from the model's curves, in a virtual environment with matplotlib under build/, outside CI |
+| `python3 doc/results_table.py --commit C --date D --rst doc/electrical.rst --readme README.md` | writes the datasheet's electrical characteristics and section 2 of this README from the reports that `make test` leaves in build/signoff/ |
 | `make test` | unit tests of the bench scripts and the netlist writer, the layout, then `signoff run` on every configuration in signoff/, side by side |
 | `.ci/run` | installs make and Python where missing, then `make clean` and `make test` |
 
@@ -124,4 +129,4 @@ The tools are ngspice 45, Yosys, Icarus Verilog, Magic, Python 3 with numpy and 
 | bench/ | whole-circuit decks, block decks under bench/block/, bench scripts |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | unit tests, test inputs under tests/cases/ |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet with its plots and table scripts, design review, design notes |
