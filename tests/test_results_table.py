@@ -101,6 +101,15 @@ class Rows(unittest.TestCase):
         self.assertEqual(rows["current"]["range"], "23.576 to 24.148")
         self.assertEqual(rows["regulation"]["range"], "0.5 to 1.2")
 
+    def test_pending_keys(self):
+        entries = [("small:spec:code", "rail"), ("array:lvs", "ports"), ("other:*", "all")]
+        self.assertEqual(results_table.pending_reason(entries, "small:spec:code"), "rail")
+        self.assertIsNone(results_table.pending_reason(entries, "small:spec:current"))
+        self.assertEqual(results_table.pending_reason(entries, "array:lvs"), "ports")
+        self.assertEqual(results_table.pending_reason(entries, "other:spec:x"), "all")
+        self.assertEqual(results_table.pending_reason([("small:spec", "open")],
+                                                      "small:spec:code"), "open")
+
     def test_every_tag_has_words(self):
         self.assertEqual(set(results_table.NETLIST.values()), set(results_table.TAG_WORDS))
 
