@@ -35,7 +35,7 @@ a drain-protection device whose gate is on VDD.
 * Test mux to the ATEST pin for the replica current, the set tap and the
   gate, selected by a keyed test-mode controller on two pins.
 * Current clamp below 40 mA per channel with VREF open or at 0 V.
-* Every output held off while the logic supply VDDD is absent.
+* EN and every mux select held off while the logic supply VDDD is absent.
 * Quiescent control current of at most 1.2 mA at typical.
 
 1.2 Block diagram
@@ -158,8 +158,8 @@ The IP has the following pins. Logic pins are at the VDDD level.
 3.1 Absolute maximum ratings
 ----------------------------
 
-The limits below must never be exceeded. The IP has not been simulated
-beyond them.
+The limits below must never be exceeded. Operation beyond them has not
+been simulated.
 
 .. list-table::
    :header-rows: 1
@@ -293,8 +293,8 @@ both LED pins on the LED load model (one white LED behind 1 m of cable).
    Figure 1. Loop gain at tt on the extracted array, with the LED pins
    near 0.7 V and near 3.6 V, from the stb bench
    (``signoff sim signoff/valsink.toml stb --corner tt``) of commit
-   3fdc472 on 2026-12-23. The phase margin is 85.1 deg and 85.6 deg at a
-   unity-gain frequency of 0.664 MHz.
+   3fdc472 on 2026-12-23. The phase margin is 85.1 deg with the pins near
+   0.7 V and 85.6 deg near 3.6 V, at a unity-gain frequency of 0.664 MHz.
 
 5.2 Enable transient
 --------------------
@@ -309,8 +309,9 @@ The LED supply puts the pins near 3.6 V.
    Figure 2. Channel currents, gate and EN at tt on the extracted array,
    from the enable bench (``signoff sim signoff/valsink.toml enable
    --corner tt``) of commit 3fdc472 on 2026-12-23. The bench printed a
-   power-up peak of 36.2 mA, a start-up time of 16.3 us and a settling
-   time of 4.76 us after EN rises.
+   power-up peak of 36.2 mA, a start-up time of 16.3 us from the start of
+   the record (the supplies begin to ramp at 1 us) and a settling time of
+   4.76 us after EN rises.
 
 During power-up the amplifier's first stage saturates while VDD ramps, and
 both channels rise to the clamp for a few microseconds after VDD is final.
