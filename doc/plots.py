@@ -11,6 +11,7 @@ import cmath
 import math
 import os
 import sys
+import textwrap
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
@@ -189,7 +190,7 @@ def _figure(rows=1):
 
 def _save(pyplot, figure, path, source, run):
     note = f"doc/plots.py, {source}, {run}"
-    figure.text(0.01, 0.01, note, fontsize=7, color="0.4")
+    figure.text(0.01, 0.01, textwrap.shorten(note, 160), fontsize=7, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=DPI, metadata={"Software": "doc/plots.py", "Description": note})
     pyplot.close(figure)
@@ -216,10 +217,10 @@ def draw_model(curves, folder, run):
             axis.xaxis.set_major_locator(MaxNLocator(integer=True))
         axis.set_xlabel(x_label)
         axis.set_ylabel("Channel current (mA)")
+        axis.set_title(textwrap.fill(comment, 110), fontsize=8)
         axis.grid(True, alpha=0.3)
         axis.legend()
-        _save(pyplot, figure, os.path.join(folder, f"model_{name}.png"),
-              f"model ({comment})", run)
+        _save(pyplot, figure, os.path.join(folder, f"model_{name}.png"), "model", run)
 
     comment, table = curves["temperature"]
     points = sorted(zip(table["temp_c"], table["i_led_ma"]))
@@ -227,9 +228,9 @@ def draw_model(curves, folder, run):
     axis.plot([point[0] for point in points], [point[1] for point in points], marker=".")
     axis.set_xlabel("Temperature (C)")
     axis.set_ylabel("Channel current after trim (mA)")
+    axis.set_title(textwrap.fill(comment, 110), fontsize=8)
     axis.grid(True, alpha=0.3)
-    _save(pyplot, figure, os.path.join(folder, "model_temperature.png"),
-          f"model ({comment})", run)
+    _save(pyplot, figure, os.path.join(folder, "model_temperature.png"), "model", run)
 
 
 def draw_loop_gain(cases, folder, run):
