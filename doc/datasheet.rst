@@ -315,7 +315,7 @@ The LED supply puts the pins near 3.6 V.
 
 During power-up the amplifier's first stage saturates while VDD ramps, and
 both channels rise to the clamp for a few microseconds after VDD is final.
-A soft start is to remove this peak.
+The row powerup_peak holds this peak below 40 mA at every corner.
 
 5.3 Model curves
 ----------------
@@ -407,26 +407,172 @@ that sequence.
    * - 78.5 us
      - rising TCK edge, TDI high
      - GATE
-   * - 108.5 us
+   * - 128.5 us
      - rising TCK edge, TDI high
      - OFF
-   * - 113.5 us
+   * - 133.5 us
      - rising TCK edge, TDI low
      - locked
 
-SET and GATE each dwell 30 us, six time constants of a 100 pF meter cable
-behind the isolation resistor, before they are read.
+SET is read 30 us after its edge and GATE 50 us after its edge, with the
+tester's instruments as section 8.3 gives them.
 
-8 Trim
-======
+8 Trim procedure
+================
 
-The trim is done at 27 C and VDD = 3.3 V with both LED pins forced to
-1.5 V, so the channels conduct and the source return carries its full
-current. The code whose LED1 plus LED2 current lies nearest 48 mA is
-chosen by a bisection over the code, which needs at most seven readings.
-The replica is then checked in REPLICA with ATEST held at 1.5 V, and ATEST
-is released before the mux steps on to SET and GATE, which are read with a
-high-impedance meter.
+The set resistor is trimmed once, on the tester, at 27 C. The tester
+searches the code on the channel currents, checks the replica and reads
+the set tap and the gate through ATEST. The function bench (bench/func.sp)
+runs the test-mode part of this sequence at typical with the tester's
+instruments modelled, and the trim bench (bench/trim.py) runs the code
+search at every corner.
+
+8.1 Conditions
+--------------
+
+The tester holds the following conditions through the whole procedure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Condition
+   * - Temperature
+     - 27 C
+   * - VDD, VDDD
+     - 3.3 V, 1.2 V
+   * - VREF
+     - VDD - 0.6 V, from a source of at most 10 Ohm
+   * - IBIAS
+     - 10 uA into the pin
+   * - EN
+     - high
+   * - LED1, LED2
+     - each forced to 1.5 V by a source-measure unit that reads its current
+   * - ATEST
+     - a source-measure unit that forces a voltage and reads its current,
+       and a voltmeter of at least 1 GOhm input resistance, each on a cable
+       of at most 100 pF
+   * - TCK, TDI, RST_N
+     - digital drivers at the VDDD level
+
+8.2 Code search
+---------------
+
+With RST_N low the controller is locked and ATEST is isolated, so the
+code search sees the channels alone. The tester sets TRIM[4:0] to 16,
+waits at least 100 us, and reads the sum of the LED1 and LED2 currents.
+The current rises by about 1.3% a code, so the next code is the distance
+to 48 mA divided by that step. From the second reading on, the slope
+between the codes already read replaces the nominal step. The search ends
+when two adjacent codes bracket 48 mA or a range end is reached, and the
+code whose sum lies nearest 48 mA is chosen. In the trim bench the search
+needed at most three readings at any corner. The chosen code is written
+to the chip's trim register, which drives TRIM[4:0].
+
+8.3 Test-mode readings
+----------------------
+
+The tester then releases RST_N, forces ATEST to 1.5 V and shifts in the
+key 8'hA5, most significant bit first, with TDI set 0.5 us ahead of each
+rising TCK edge and a TCK period of 1 us. The edge that completes the key
+enters state OFF. The following steps each take one rising TCK edge with
+TDI high, with the waits and readings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 14 26
+
+   * - State
+     - Instruments
+     - Wait
+     - Reading
+   * - REPLICA
+     - force unit at 1.5 V
+     - 15 us
+     - I(ATEST), I(LED1), I(LED2)
+   * - REPLICA
+     - force unit moved to the VREF level (VDD - 0.6 V), voltmeter on
+     - 2 us
+     - none
+   * - SET
+     - force unit released 1 us after the edge
+     - 30 us after the edge
+     - V(ATEST)
+   * - GATE
+     - voltmeter only
+     - 50 us
+     - V(ATEST)
+   * - OFF
+     - voltmeter only
+     - none
+     - none
+
+An edge with TDI low then returns the controller to the locked state, and
+ATEST is isolated again.
+
+The force unit stays on across the step from REPLICA to SET, so the cable
+starts at the tap voltage. Were it released at 1.5 V, the replica unit
+would pull the cable to 0 V, and the tap would then charge 100 pF through
+the 60 kOhm isolation (about 6 us a time constant) while the channel
+current dips. The GATE reading starts from the tap voltage and needs its
+50 us. A 10 MOhm meter would read the tap about 16 mV low through the
+isolation, which is why at least 1 GOhm is asked for. In the function run
+at typical the SET reading lay within 0.027% of the 0.6 V drop from VDD,
+against the 1% that the row set_reading allows, and the GATE reading within
+0.63 mV of the gate, against 5 mV (row gate_reading). The channel current
+moves by up to 14% for about 2 us after the step into GATE and by 1.5%
+after the step into SET, and settles within 0.01% before each reading
+(row tester_disturbance).
+
+8.4 Pass limits
+---------------
+
+A part passes when every reading below lies inside its limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Reading
+     - Limits
+     - Reason
+   * - Code chosen
+     - 1 to 30, or a range end within half a step (0.65%) of 48 mA
+     - otherwise the part lies outside the trim range
+   * - I(LED1) + I(LED2) at the chosen code
+     - 48 mA +-1%
+     - half a step of quantization, with margin for the reading
+   * - Each channel at the chosen code
+     - 23.52 to 24.48 mA
+     - 2% at the trim point
+   * - (I(LED1) - I(LED2)) / mean
+     - +-1.5%
+     - channel mismatch
+   * - 48 x I(ATEST) against I(LED1)
+     - +-2%
+     - replica check
+   * - VDD - V(ATEST) in SET
+     - 0.600 V +-30 mV
+     - the loop holds the drop to VDD - VREF within the amplifier's offset
+   * - V(ATEST) in GATE
+     - 0.75 to 0.95 V
+     - gate of a unit at 0.5 mA, with 60 mV of margin
+
+The gate limits enclose the gate voltages of the whole circuit at code 16,
+27 C and 3.3 V with the extracted array, 0.816 V with ff devices, 0.855 V
+at typical and 0.893 V with ss devices, from the op deck run by hand
+outside signoff at commit 0ce778a.
+
+8.5 Failing parts
+-----------------
+
+A part that fails any limit is rejected, and the tester records the first
+reading that failed. The code is written only to parts that pass. A part
+whose channel currents are both below 1 mA at every code is first checked
+for contact, because an open LED pin or an unpowered VDD reads that way,
+and is retested once before it is rejected.
 
 9 Mirror array layout
 =====================
