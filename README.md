@@ -103,7 +103,7 @@ The project needs the `signoff` command (version 1.6c), which judges the benches
 
 ## 4 Building and testing
 
-The tools are ngspice 45, Yosys, Icarus Verilog, Magic, Python 3 with numpy and the ihp-sg13g2 kit under `$PDK_ROOT`.
+The tools are ngspice 45, Yosys (with its built-in read_slang), Icarus Verilog, Magic, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Python 3 with numpy and the ihp-sg13g2 kit under `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
@@ -118,6 +118,10 @@ The tools are ngspice 45, Yosys, Icarus Verilog, Magic, Python 3 with numpy and 
 
 `.ci/run` of commit 554bb6d took 1445 s of wall time and 7389 s of CPU time (user and system of every finished child, printed by `.ci/run`) on 8 cores in a clean clone, with the two configurations side by side; the valsink run took 1412 s of it. The run of commit d029475, with the configurations one after the other, took 1912 s and 8057 s (design note 19).
 
+### 4.1 Controller netlist in the whole-circuit benches
+
+The whole-circuit benches simulate the controller as synthesised by Yosys (`make tmc`, 57 cells), not the routed netlist of the OpenROAD flow. The bench tmc_flow runs the flow at sign-off, and its netlist holds the same 15 reset flip-flops and the same logic, with input and output buffers, clock buffers and hold delay cells added by the flow. None of these changes the function, and at the tester's 1 MHz the buffers' delays of well under a nanosecond do not reach a reading. Simulating the routed netlist would put the flow ahead of every whole-circuit run and read its result from the build rather than from the flow's own bench, for no change in any figure.
+
 ## 5 Layout of the project
 
 | Folder | Contents |
@@ -125,7 +129,8 @@ The tools are ngspice 45, Yosys, Icarus Verilog, Magic, Python 3 with numpy and 
 | spice/ | one subcircuit a block, and the two levels above them |
 | rtl/ | test-mode controller |
 | layout/ | mirror array in Magic Tcl and its plot script |
-| flow/ | controller synthesis and its SPICE netlist writer |
+| model/ | real-number SystemVerilog model and its parameter sets |
+| flow/ | controller synthesis, its SPICE netlist writer, the OpenROAD flow's design files under flow/orfs/, make fragments |
 | bench/ | whole-circuit decks, block decks under bench/block/, bench scripts |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | unit tests, test inputs under tests/cases/ |
