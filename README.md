@@ -120,7 +120,7 @@ The tools are ngspice 45, Yosys (with its built-in read_slang), Icarus Verilog, 
 
 ### 4.1 Controller netlist in the whole-circuit benches
 
-The whole-circuit benches simulate the controller as synthesised by Yosys (`make tmc`, 57 cells), not the routed netlist of the OpenROAD flow. The bench tmc_flow runs the flow at sign-off, and its netlist holds the same 15 reset flip-flops and the same logic, with input and output buffers, clock buffers and hold delay cells added by the flow. None of these changes the function, and at the tester's 1 MHz the buffers' delays of well under a nanosecond do not reach a reading. Simulating the routed netlist would put the flow ahead of every whole-circuit run and read its result from the build rather than from the flow's own bench, for no change in any figure.
+The whole-circuit benches simulate the controller as synthesised by Yosys (`make tmc`, 57 cells), not the routed netlist of the OpenROAD flow. The bench tmc_flow runs the flow at sign-off, and its netlist holds the same 15 reset flip-flops and the same logic, with input and output buffers, clock buffers and hold delay cells added by the flow. None of these changes the function, and their delays of well under a nanosecond are far shorter than the 0.5 us from a TDI change to its TCK edge. Simulating the routed netlist would put the flow (about 65 s of CPU) ahead of every whole-circuit run and take its result from the build instead of the flow's own bench. The routed netlist has not been simulated.
 
 ## 5 Layout of the project
 
