@@ -11,6 +11,7 @@ all: func
 
 include flow/tmc.mk
 include flow/layout.mk
+include flow/model.mk
 
 # ============================================================================
 # Typical function run

@@ -29,7 +29,7 @@ module valsink_model (
     localparam real TEMP_REF  = 27.0;
     localparam real PIN_MID   = 1.5;
     localparam real PIN_LOW   = 0.7;
-    localparam int  SCALARS   = 14;
+    localparam int  SCALARS   = 16;
     localparam int  PASSES    = 6;
 
     // set network, VDD to the tap, at TEMP_REF
@@ -50,7 +50,9 @@ module valsink_model (
     real ratio_2;
     real ratio_replica;
     real drain_slope_low;
+    real drain_slope_mid;
     real drain_slope_high;
+    real drain_knee_below_vdd;
 
     // test mux
     real mux_replica_ohm;
@@ -65,8 +67,8 @@ module valsink_model (
     string scalar_names [0:SCALARS-1] = '{
         "amp_offset_v", "amp_gate_v", "amp_gain", "clamp_gate_v",
         "gate_vt_v", "gate_k_a_per_v2", "ratio_1", "ratio_2", "ratio_replica",
-        "drain_slope_low_per_v", "drain_slope_high_per_v",
-        "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm"};
+        "drain_slope_low_per_v", "drain_slope_mid_per_v", "drain_slope_high_per_v",
+        "drain_knee_below_vdd_v", "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm"};
 
     bit scalar_seen [0:SCALARS-1];
     bit code_seen   [0:3*CODES-1];
@@ -82,11 +84,13 @@ module valsink_model (
             6:  ratio_1          = value;
             7:  ratio_2          = value;
             8:  ratio_replica    = value;
-            9:  drain_slope_low  = value;
-            10: drain_slope_high = value;
-            11: mux_replica_ohm  = value;
-            12: mux_set_ohm      = value;
-            13: mux_gate_ohm     = value;
+            9:  drain_slope_low      = value;
+            10: drain_slope_mid      = value;
+            11: drain_slope_high     = value;
+            12: drain_knee_below_vdd = value;
+            13: mux_replica_ohm      = value;
+            14: mux_set_ohm          = value;
+            15: mux_gate_ohm         = value;
         endcase
     endfunction
 
@@ -183,10 +187,16 @@ module valsink_model (
         return set_ohm[code] * (1.0 + set_tc1[code]*delta + set_tc2[code]*delta*delta);
     endfunction
 
-    // unit current at drain voltage v over that at PIN_MID
+    // Unit current at drain voltage v over that at PIN_MID. Above the knee
+    // the protection device, gate on VDD, holds the cascode drain still.
     function automatic real drain_gain(input real v);
+        real knee = vdd - drain_knee_below_vdd;
+        if (knee < PIN_MID)
+            knee = PIN_MID;
+        if (v >= knee)
+            return 1.0 + drain_slope_mid*(knee - PIN_MID) + drain_slope_high*(v - knee);
         if (v >= PIN_MID)
-            return 1.0 + drain_slope_high*(v - PIN_MID);
+            return 1.0 + drain_slope_mid*(v - PIN_MID);
         if (v >= PIN_LOW)
             return 1.0 + drain_slope_low*(v - PIN_MID);
         // below the pin range the stack leaves saturation, taken as linear to zero
