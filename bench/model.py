@@ -2,13 +2,11 @@
 # ----------------------------------------------------------------------------
 # model.py    model parameters from block runs, model against transistors
 # ----------------------------------------------------------------------------
-"""Parameters of the real-number model from block runs at one corner.
+"""Model parameters from block runs at one corner, and the model's error.
 
-The set network, the amplifier with the bias block, the extracted mirror
-array and the test mux are simulated alone. Their figures are written as
-the model's parameter file in SIGNOFF_DIR, the model is run in Icarus at
-mid code with both LED pins at 1.5 V, and the whole circuit is simulated
-at the same point. error_pct is printed for each channel.
+error_pct compares each channel of the model with the whole circuit at
+mid code with both LED pins at 1.5 V. The parameter file is left in
+SIGNOFF_DIR as model_params.txt.
 
 Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER,
 SIGNOFF_VDD and SIGNOFF_TEMP (from signoff).

@@ -220,8 +220,9 @@ module valsink_model (
     always @* begin
         on = loaded && en === 1'b1;
 
-        // a mux state that is not one-hot leaves ATEST isolated
-        state_rep  = on && sel_rep === 1'b1 && sel_set !== 1'b1 && sel_gate !== 1'b1;
+        // The controller's selects are one-hot or all low. Any other
+        // combination is taken as OFF here.
+        state_rep  = loaded && sel_rep === 1'b1 && sel_set !== 1'b1 && sel_gate !== 1'b1;
         state_set  = loaded && sel_set === 1'b1 && sel_rep !== 1'b1 && sel_gate !== 1'b1;
         state_gate = loaded && sel_gate === 1'b1 && sel_rep !== 1'b1 && sel_set !== 1'b1;
 
