@@ -9,7 +9,7 @@ mid code with both LED pins at 1.5 V. The parameter file is left in
 SIGNOFF_DIR as model_params.txt.
 
 Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER,
-SIGNOFF_VDD and SIGNOFF_TEMP (from signoff).
+SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP (from signoff).
 """
 
 import math
@@ -43,6 +43,10 @@ GATE_STEP_A = 0.1e-3
 PIN_LOW, PIN_MID, PIN_HIGH = 0.7, 1.5, 3.6
 DRAIN_STEP = 0.1
 DRAIN_POINTS = round((PIN_HIGH - PIN_LOW) / DRAIN_STEP) + 1
+
+# The relative slopes grow with the unit current, so the drain sweep runs at
+# two currents and the model scales the slopes by a power of the current.
+DRAIN_CURRENTS_A = (SENSE_A, 0.6e-3)
 
 # Above the knee the protection device, its gate on VDD, holds the cascode
 # drain, so the unit current barely moves. The knee lies 1.1 to 1.2 V below
@@ -259,17 +263,21 @@ def array_deck(header_path, netlist_path):
             f"let gate_level = v(gate)[{index}]",
             f'echo "gate_v_{index} = $&gate_level"',
         ]
-    lines += [
-        f"alter Isense dc = {SENSE_A}",
-        f"dc Vled1 {PIN_LOW} {PIN_HIGH} {DRAIN_STEP}",
-    ]
-    for index in range(DRAIN_POINTS):
+    # echo prints six digits, so each point is printed as its change from
+    # the PIN_MID point, in ppm
+    middle = round((PIN_MID - PIN_LOW) / DRAIN_STEP)
+    for sweep, current in enumerate(DRAIN_CURRENTS_A):
         lines += [
-            f"let level = v(led1)[{index}]",
-            f'echo "drain_v_{index} = $&level"',
-            f"let current = -i(vled1)[{index}]",
-            f'echo "drain_a_{index} = $&current"',
+            f"alter Isense dc = {current}",
+            f"dc Vled1 {PIN_LOW} {PIN_HIGH} {DRAIN_STEP}",
         ]
+        for index in range(DRAIN_POINTS):
+            lines += [
+                f"let level = v(led1)[{index}]",
+                f'echo "drain_v_{sweep}_{index} = $&level"',
+                f"let change = 1e6 * (i(vled1)[{index}] / i(vled1)[{middle}] - 1)",
+                f'echo "drain_ppm_{sweep}_{index} = $&change"',
+            ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -440,26 +448,28 @@ def line_fit(points):
     return slope, mean_y - slope * mean_x
 
 
-def drain_curve(levels, currents, vdd):
+def drain_curve(levels, changes_ppm, vdd):
     """Relative slopes per volt (low, mid, high) and the knee's depth below VDD.
 
-    low runs from PIN_LOW to PIN_MID, mid from PIN_MID up to the knee and high
+    changes_ppm are the unit current's changes from its value at PIN_MID. low
+    runs from PIN_LOW to PIN_MID, mid from PIN_MID up to the knee and high
     above it; the knee is where the mid and high lines cross.
     """
-    if len(levels) != len(currents) or not levels:
+    if len(levels) != len(changes_ppm) or not levels:
         raise ModelError("drain curve needs one current at each level")
-    if min(currents) <= 0:
-        raise ModelError(f"drain currents must be positive: {currents}")
+    if min(changes_ppm) <= -1e6:
+        raise ModelError(f"drain currents must be positive: {changes_ppm}")
 
     def at(level):
-        for value, current in zip(levels, currents):
+        for value, change in zip(levels, changes_ppm):
             if abs(value - level) < 1e-6:
-                return current
+                return change * 1e-6
         raise ModelError(f"drain curve has no point at {level} V")
 
-    reference = at(PIN_MID)
-    relative = [(level, current / reference - 1) for level, current in zip(levels, currents)]
-    low = -(at(PIN_LOW) / reference - 1) / (PIN_MID - PIN_LOW)
+    if abs(at(PIN_MID)) > 1e-9:
+        raise ModelError(f"drain curve is not taken from its {PIN_MID} V point")
+    relative = [(level, change * 1e-6) for level, change in zip(levels, changes_ppm)]
+    low = -at(PIN_LOW) / (PIN_MID - PIN_LOW)
     mid, mid_offset = line_fit([(x, y) for x, y in relative
                                 if MID_FIT[0] - 1e-6 <= x <= MID_FIT[1] + 1e-6])
     high, high_offset = line_fit([(x, y) for x, y in relative
@@ -470,6 +480,13 @@ def drain_curve(levels, currents, vdd):
     if not MID_FIT[1] < knee < PIN_HIGH - HIGH_FIT_BELOW_TOP:
         raise ModelError(f"drain knee at {knee:.3f} V lies inside a fitted range")
     return low, mid, high, vdd - knee
+
+
+def slope_power(currents, slopes):
+    """Exponent p of slope = slope_0 (I / I_0)^p, from two currents."""
+    if min(currents) <= 0 or min(slopes) <= 0 or currents[0] == currents[1]:
+        raise ModelError(f"slope power needs positive slopes at two currents: {currents}, {slopes}")
+    return math.log(slopes[1] / slopes[0]) / math.log(currents[1] / currents[0])
 
 
 def set_parameters(resistances):
@@ -491,7 +508,8 @@ PARAMETER_ORDER = (
     + ["amp_offset_v", "amp_gate_v", "amp_gain", "clamp_gate_v",
        "gate_vt_v", "gate_k_a_per_v2", "ratio_1", "ratio_2", "ratio_replica",
        "drain_slope_low_per_v", "drain_slope_mid_per_v", "drain_slope_high_per_v",
-       "drain_knee_below_vdd_v", "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm"])
+       "drain_knee_below_vdd_v", "drain_ref_a", "drain_power_low", "drain_power_mid",
+       "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm"])
 
 
 def format_parameters(parameters, comments):
@@ -549,14 +567,6 @@ def run_model(folder, parameter_path, vdd, temp, code, pin):
 # Bench
 # ============================================================================
 
-def describe_corner(environment):
-    parts = [environment.get("SIGNOFF_CORNER", "?")]
-    for key, unit in (("SIGNOFF_PROCESS", ""), ("SIGNOFF_VDD", " V"), ("SIGNOFF_TEMP", " C")):
-        if key in environment:
-            parts.append(environment[key] + unit)
-    return ", ".join(parts)
-
-
 def write_header(folder, header, name, temp, vdd):
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
@@ -570,6 +580,7 @@ def main():
         header_path = os.environ["SIGNOFF_HEADER"]
         netlist_path = os.environ["SIGNOFF_NETLIST"]
         corner = os.environ["SIGNOFF_CORNER"]
+        process = os.environ["SIGNOFF_PROCESS"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as error:
@@ -608,8 +619,8 @@ def main():
         # extracted array
         names = (["ratio_1", "ratio_2", "ratio_replica", "array_vcasc_v"]
                  + [f"gate_v_{index}" for index in range(len(GATE_CURVE_A))]
-                 + [f"drain_v_{index}" for index in range(DRAIN_POINTS)]
-                 + [f"drain_a_{index}" for index in range(DRAIN_POINTS)])
+                 + [f"drain_{kind}_{sweep}_{index}" for kind in ("v", "ppm")
+                    for sweep in range(len(DRAIN_CURRENTS_A)) for index in range(DRAIN_POINTS)])
         array = read_figures(simulate(folder, "array", array_deck(header_path, netlist_path)),
                              names, "array")
         for name in ("ratio_1", "ratio_2", "ratio_replica"):
@@ -618,12 +629,17 @@ def main():
                          list(GATE_CURVE_A))
         parameters["gate_vt_v"] = vt
         parameters["gate_k_a_per_v2"] = k
-        low, mid, high, knee = drain_curve(
-            [array[f"drain_v_{index}"] for index in range(DRAIN_POINTS)],
-            [array[f"drain_a_{index}"] for index in range(DRAIN_POINTS)], vdd)
+        curves = [drain_curve([array[f"drain_v_{sweep}_{index}"] for index in range(DRAIN_POINTS)],
+                              [array[f"drain_ppm_{sweep}_{index}"] for index in range(DRAIN_POINTS)],
+                              vdd)
+                  for sweep in range(len(DRAIN_CURRENTS_A))]
+        low, mid, high, knee = curves[0]
         parameters["drain_slope_low_per_v"] = low
         parameters["drain_slope_mid_per_v"] = mid
         parameters["drain_slope_high_per_v"] = high
+        parameters["drain_ref_a"] = DRAIN_CURRENTS_A[0]
+        parameters["drain_power_low"] = slope_power(DRAIN_CURRENTS_A, [curves[0][0], curves[1][0]])
+        parameters["drain_power_mid"] = slope_power(DRAIN_CURRENTS_A, [curves[0][1], curves[1][1]])
         parameters["drain_knee_below_vdd_v"] = knee
 
         # test mux
@@ -635,7 +651,8 @@ def main():
         parameter_path = os.path.join(folder, "model_params.txt")
         with open(parameter_path, "w") as handle:
             handle.write(format_parameters(parameters, [
-                f"valsink model parameters at {describe_corner(os.environ)}",
+                f"valsink model parameters at corner {corner} "
+                f"({process} devices, {vdd:g} V, {temp:g} C)",
                 "from the block runs of bench/model.py (set network at -20, 27 and 90 C,",
                 "amplifier and array at the corner temperature)",
                 f"array run with vcasc = {array['array_vcasc_v']:.4f} V from the bias block",
@@ -664,7 +681,8 @@ def main():
                  "amp_offset_v", "amp_gate_v", "amp_gain", "clamp_gate_v",
                  "gate_vt_v", "gate_k_a_per_v2", "ratio_1", "ratio_2", "ratio_replica",
                  "drain_slope_low_per_v", "drain_slope_mid_per_v", "drain_slope_high_per_v",
-                 "drain_knee_below_vdd_v", "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm"):
+                 "drain_knee_below_vdd_v", "drain_power_low", "drain_power_mid",
+                 "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm"):
         print(f"{name} = {parameters[name]:.6g}")
     print(f"vcasc_v = {amplifier['vcasc_v']:.5f}")
     print(f"array_vcasc_v = {array['array_vcasc_v']:.5f}")

@@ -29,7 +29,7 @@ module valsink_model (
     localparam real TEMP_REF  = 27.0;
     localparam real PIN_MID   = 1.5;
     localparam real PIN_LOW   = 0.7;
-    localparam int  SCALARS   = 16;
+    localparam int  SCALARS   = 19;
     localparam int  PASSES    = 6;
 
     // set network, VDD to the tap, at TEMP_REF
@@ -53,6 +53,9 @@ module valsink_model (
     real drain_slope_mid;
     real drain_slope_high;
     real drain_knee_below_vdd;
+    real drain_ref_a;
+    real drain_power_low;
+    real drain_power_mid;
 
     // test mux
     real mux_replica_ohm;
@@ -68,7 +71,8 @@ module valsink_model (
         "amp_offset_v", "amp_gate_v", "amp_gain", "clamp_gate_v",
         "gate_vt_v", "gate_k_a_per_v2", "ratio_1", "ratio_2", "ratio_replica",
         "drain_slope_low_per_v", "drain_slope_mid_per_v", "drain_slope_high_per_v",
-        "drain_knee_below_vdd_v", "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm"};
+        "drain_knee_below_vdd_v", "drain_ref_a", "drain_power_low", "drain_power_mid",
+        "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm"};
 
     bit scalar_seen [0:SCALARS-1];
     bit code_seen   [0:3*CODES-1];
@@ -88,9 +92,12 @@ module valsink_model (
             10: drain_slope_mid      = value;
             11: drain_slope_high     = value;
             12: drain_knee_below_vdd = value;
-            13: mux_replica_ohm      = value;
-            14: mux_set_ohm          = value;
-            15: mux_gate_ohm         = value;
+            13: drain_ref_a          = value;
+            14: drain_power_low      = value;
+            15: drain_power_mid      = value;
+            16: mux_replica_ohm      = value;
+            17: mux_set_ohm          = value;
+            18: mux_gate_ohm         = value;
         endcase
     endfunction
 
@@ -173,8 +180,8 @@ module valsink_model (
         for (int code = 0; code < CODES; code++)
             if (!code_seen[code] || !code_seen[CODES + code] || !code_seen[2*CODES + code])
                 $fatal(1, "%s: set network parameters of code %0d are missing", file, code);
-        if (amp_gain <= 0.0 || gate_k <= 0.0)
-            $fatal(1, "%s: amp_gain and gate_k_a_per_v2 must be positive", file);
+        if (amp_gain <= 0.0 || gate_k <= 0.0 || drain_ref_a <= 0.0)
+            $fatal(1, "%s: amp_gain, gate_k_a_per_v2 and drain_ref_a must be positive", file);
 
         loaded = 1;
     end
@@ -187,20 +194,26 @@ module valsink_model (
         return set_ohm[code] * (1.0 + set_tc1[code]*delta + set_tc2[code]*delta*delta);
     endfunction
 
-    // Unit current at drain voltage v over that at PIN_MID. Above the knee
-    // the protection device, gate on VDD, holds the cascode drain still.
-    function automatic real drain_gain(input real v);
+    // Unit current at drain voltage v over that at PIN_MID, for a unit
+    // carrying i_unit at PIN_MID. Above the knee the protection device,
+    // gate on VDD, holds the cascode drain still. The relative slopes grow
+    // with the unit current.
+    function automatic real drain_gain(input real v, input real i_unit);
         real knee = vdd - drain_knee_below_vdd;
+        real share = i_unit > 0.0 ? i_unit / drain_ref_a : 0.0;
+        real low   = drain_slope_low  * share**drain_power_low;
+        real mid   = drain_slope_mid  * share**drain_power_mid;
+        real high  = drain_slope_high * share**drain_power_mid;
         if (knee < PIN_MID)
             knee = PIN_MID;
         if (v >= knee)
-            return 1.0 + drain_slope_mid*(knee - PIN_MID) + drain_slope_high*(v - knee);
+            return 1.0 + mid*(knee - PIN_MID) + high*(v - knee);
         if (v >= PIN_MID)
-            return 1.0 + drain_slope_mid*(v - PIN_MID);
+            return 1.0 + mid*(v - PIN_MID);
         if (v >= PIN_LOW)
-            return 1.0 + drain_slope_low*(v - PIN_MID);
+            return 1.0 + low*(v - PIN_MID);
         // below the pin range the stack leaves saturation, taken as linear to zero
-        return (1.0 + drain_slope_low*(PIN_LOW - PIN_MID)) * (v > 0.0 ? v : 0.0) / PIN_LOW;
+        return (1.0 + low*(PIN_LOW - PIN_MID)) * (v > 0.0 ? v : 0.0) / PIN_LOW;
     endfunction
 
     function automatic real unit_current(input real v_gate);
@@ -239,7 +252,7 @@ module valsink_model (
             i_unit = unit_current(clamp_gate_v);
             v_sd   = vdd;
             for (int pass = 0; pass < PASSES; pass++) begin
-                i_limit = i_unit * drain_gain(v_sd);
+                i_limit = i_unit * drain_gain(v_sd, i_unit);
                 v_sd    = vdd - i_limit * r_string;
             end
 
@@ -251,7 +264,7 @@ module valsink_model (
                     i_sense = (vdd - v_tap) / r_tap;
                     i_sense = i_sense < 0.0 ? 0.0 : i_sense > i_limit ? i_limit : i_sense;
                     v_sd    = vdd - i_sense * r_string;
-                    i_unit  = i_sense / drain_gain(v_sd);
+                    i_unit  = i_sense / drain_gain(v_sd, i_unit);
                     v_gate  = gate_for(i_unit);
                 end
             end
@@ -265,15 +278,15 @@ module valsink_model (
         end
 
         v_tap  = vdd - i_sense * r_tap;
-        i_led1 = ratio_1 * i_unit * drain_gain(v_led1);
-        i_led2 = ratio_2 * i_unit * drain_gain(v_led2);
+        i_led1 = ratio_1 * i_unit * drain_gain(v_led1, i_unit);
+        i_led2 = ratio_2 * i_unit * drain_gain(v_led2, i_unit);
 
         // replica drain sits below ATEST by the switch drop
         i_atest = 0.0;
         if (state_rep)
             for (int pass = 0; pass < PASSES; pass++) begin
                 v_rd    = v_atest - i_atest * mux_replica_ohm;
-                i_atest = ratio_replica * i_unit * drain_gain(v_rd);
+                i_atest = ratio_replica * i_unit * drain_gain(v_rd, i_unit);
             end
 
         v_atest_open = state_set ? v_tap : state_gate ? v_gate : 0.0;

@@ -98,7 +98,7 @@ class Drain(unittest.TestCase):
                 gain = 1 + mid * (level - model.PIN_MID)
             else:
                 gain = 1 + mid * (knee - model.PIN_MID) + high * (level - knee)
-            currents.append(0.024 * gain)
+            currents.append(1e6 * (gain - 1))
         return levels, currents
 
     def test_known_knee(self):
@@ -114,12 +114,32 @@ class Drain(unittest.TestCase):
         with self.assertRaises(model.ModelError):
             model.drain_curve(levels, currents, 3.3)
 
+    def test_changes_not_from_mid_point_fail(self):
+        levels, currents = self.curve(0.003, 0.002, 5e-5, 2.2)
+        with self.assertRaises(model.ModelError):
+            model.drain_curve(levels, [change + 100 for change in currents], 3.3)
+
     def test_missing_mid_point_fails(self):
         levels, currents = self.curve(0.003, 0.002, 5e-5, 2.2)
         index = levels.index(model.PIN_MID)
         with self.assertRaises(model.ModelError):
             model.drain_curve(levels[:index] + levels[index + 1:],
                               currents[:index] + currents[index + 1:], 3.3)
+
+
+class SlopePower(unittest.TestCase):
+
+    def test_known_power(self):
+        # slope doubles for 1.5 times the current: p = ln 2 / ln 1.5
+        power = model.slope_power([0.4e-3, 0.6e-3], [1e-3, 2e-3])
+        self.assertAlmostEqual(power, math.log(2) / math.log(1.5))
+
+    def test_falling_slope_gives_negative_power(self):
+        self.assertLess(model.slope_power([0.4e-3, 0.6e-3], [2e-3, 1e-3]), 0)
+
+    def test_negative_slope_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.slope_power([0.4e-3, 0.6e-3], [1e-3, -1e-3])
 
 
 class Error(unittest.TestCase):
