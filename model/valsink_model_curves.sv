@@ -41,7 +41,8 @@ module valsink_model_curves;
         int handle = $fopen({folder, "/", name}, "w");
         if (handle == 0)
             $fatal(1, "valsink_model_curves: cannot write %s/%s", folder, name);
-        $fdisplay(handle, "# model/valsink_model_curves.sv with %s: %s", parameters, conditions);
+        $fdisplay(handle, "# model/valsink_model_curves.sv with %s: %s; temperature acts on the set network alone",
+                  parameters, conditions);
         $fdisplay(handle, "%s", columns);
         return handle;
     endfunction
