@@ -320,10 +320,40 @@ The row powerup_peak holds this peak below 40 mA at every corner.
 5.3 Model curves
 ----------------
 
-The channel current against LED pin voltage, against VDD, against
-temperature after trim, and against trim code at -20, 27 and 90 C is drawn
-from the real-number model's curves by ``make plots``. The model is not
-built in this edition, so these curves are not drawn yet.
+Figures 3 to 6 come from the real-number model of section 10 with the
+parameters of model/params/tt.txt, which the model bench wrote at tt from
+commit be9407c (``make model-params``). The curves are swept by
+``make model-curves`` and drawn by ``make plots-model`` at commit 269845e.
+In the model the temperature acts on the set network alone, because the
+amplifier and the array are characterised at the corner's temperature, so
+the curves at -20 and 90 C carry the rppd temperature coefficients and
+typical devices.
+
+.. figure:: plots/model_trim_code.png
+   :alt: channel current against trim code at -20, 27 and 90 C
+
+   Figure 3. Channel current against trim code, VDD 3.3 V, LED pins at
+   1.5 V, from the model.
+
+.. figure:: plots/model_led_pin.png
+   :alt: channel current against LED pin voltage
+
+   Figure 4. Channel current against LED pin voltage at code 16, the code
+   that trims typical parts at 27 C, from the model. The slope changes
+   about 1.2 V below VDD, where the drain-protection device stops passing
+   the pin voltage on to the cascode.
+
+.. figure:: plots/model_vdd.png
+   :alt: channel current against VDD
+
+   Figure 5. Channel current against VDD with VREF = VDD - 0.6 V, code 16,
+   LED pins at 1.5 V, from the model.
+
+.. figure:: plots/model_temperature.png
+   :alt: channel current after trim against temperature
+
+   Figure 6. Channel current after trim at 27 C against temperature, code
+   16, VDD 3.3 V, LED pins at 1.5 V, from the model.
 
 6 Operation
 ===========
@@ -673,9 +703,69 @@ layout by the same run.
 10 Real-number model
 ====================
 
-A real-number SystemVerilog model of both channels and the test path
-stands in for the transistors in records too long for ngspice. Its
-parameters come from block simulations at each corner, made by the model
-bench (``model``) in the same sign-off run, and the row model_match holds
-its channel current within 1% of the transistors at every corner. The
-model and its bench are not built in this edition.
+model/valsink_model.sv is a real-number SystemVerilog model of both
+channels and the test path, for Icarus Verilog. It stands in for the
+transistors in the controller's testbench and in sweeps too long for
+ngspice. The loop holds the tap at VREF plus the amplifier's offset and
+its finite-gain error, the sense current is (VDD - V_tap) / R_tap(code, T),
+and each channel carries ratio x I_unit x g(V_LED), where I_unit follows
+a square law in the gate and g is the unit's drain dependence, with one
+slope across the pin range below 1.5 V, one up to a knee about 1.2 V below
+VDD and a small one above it. The clamp limits the gate, EN low turns
+every channel off, and in REPLICA, SET and GATE the model gives the
+replica current into ATEST or the tap or gate voltage behind the mux
+resistance. A select combination that is not one-hot is taken as OFF.
+
+The parameters are measured at each corner by the model bench
+(bench/model.py) from runs of the blocks alone, with the extracted mirror
+array. They are listed below for the three corners, from the files in
+model/params/ that ``make model-params`` wrote at commit be9407c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - R_tap at codes 0, 16, 31 (Ohm)
+     - 1475.4, 1200.0, 988.7
+     - 1617.2, 1317.1, 1087.2
+     - 1333.6, 1083.0, 890.2
+   * - Amplifier offset (mV)
+     - -0.161
+     - -0.127
+     - -0.207
+   * - Amplifier gain
+     - 32,501
+     - 32,393
+     - 28,463
+   * - Unit threshold, square-law factor (V, mA/V2)
+     - 0.596, 7.48
+     - 0.684, 8.55
+     - 0.483, 5.97
+   * - Channel ratio
+     - 48.0002
+     - 48.0002
+     - 48.0003
+   * - Drain slope below 1.5 V, 1.5 V to the knee (1/V)
+     - 2.76e-3, 2.00e-3
+     - 2.49e-3, 1.60e-3
+     - 3.17e-3, 2.24e-3
+   * - Knee below VDD (V)
+     - 1.228
+     - 1.206
+     - 1.197
+   * - Mux resistance, SET and GATE (kOhm)
+     - 61.0, 60.4
+     - 66.9, 65.9
+     - 55.5, 55.2
+
+The same bench then runs the model and the whole circuit at mid code with
+both LED pins at 1.5 V, and the row model_match holds the difference in
+channel current within 1% at every corner. At commit be9407c the model read
+23.978, 21.992 and 26.269 mA against the transistors' 23.9775, 21.9914 and
+26.2692 mA at tt, ss_cold and ff_hot. Outside the bench, LED pins at 0.7 V
+and 3.6 V and codes 0 and 31 agreed within 0.012% at every corner in runs
+of bench/model.py's decks by hand.
