@@ -143,14 +143,18 @@ def deck_start(title, header_path, netlist_path):
     return [title, f".include {header_path}", f".include {netlist_path}"]
 
 
+def pair_levels(pairs):
+    """Lines altering each (true source, complement source, high) pair."""
+    lines = []
+    for true, complement, high in pairs:
+        lines.append(f"alter {true} dc = {'$supply' if high else '0'}")
+        lines.append(f"alter {complement} dc = {'0' if high else '$supply'}")
+    return lines
+
+
 def trim_levels(code):
     """Lines altering the five trim bits and their complements to code."""
-    lines = []
-    for bit in range(5):
-        high = (code >> bit) & 1
-        lines.append(f"alter Vt{bit} dc = {'$supply' if high else '0'}")
-        lines.append(f"alter Vt{bit}b dc = {'0' if high else '$supply'}")
-    return lines
+    return pair_levels((f"Vt{bit}", f"Vt{bit}b", (code >> bit) & 1) for bit in range(5))
 
 
 def set_deck(header_path, netlist_path):
@@ -286,12 +290,7 @@ SELECTS = ("rep", "set", "gate")
 
 
 def select_levels(state):
-    lines = []
-    for name in SELECTS:
-        on = name == state
-        lines.append(f"alter Vsel_{name} dc = {'$supply' if on else '0'}")
-        lines.append(f"alter Vsel_{name}_b dc = {'0' if on else '$supply'}")
-    return lines
+    return pair_levels((f"Vsel_{name}", f"Vsel_{name}_b", name == state) for name in SELECTS)
 
 
 def mux_deck(header_path, netlist_path):
