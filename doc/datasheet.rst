@@ -546,7 +546,9 @@ The force unit stays on across the step from REPLICA to SET, so the cable
 starts at the tap voltage. Were it released at 1.5 V, the replica unit
 would pull the cable to 0 V, and the tap would then charge 100 pF through
 the 60 kOhm isolation (about 6 us a time constant) while the channel
-current dips. The GATE reading starts from the tap voltage and needs its
+current dips. A force 10 mV away from the tap drives only 0.17 uA through
+the isolation, 0.03% of the sense current. The GATE reading starts from
+the tap voltage and needs its
 50 us. A 10 MOhm meter would read the tap about 16 mV low through the
 isolation, which is why at least 1 GOhm is asked for. In the function run
 at typical the SET reading lay within 0.027% of the 0.6 V drop from VDD,

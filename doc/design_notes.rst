@@ -297,7 +297,9 @@ constant of about 6 us). The 10 MOhm meter added a divider error of about
 The procedure now moves the force from 1.5 V to the VREF level (VDD -
 0.6 V) at the end of the REPLICA reading, keeps it on across the step to
 SET and releases it 1 us later, so the line starts within a millivolt of
-the tap. The meter must have at least 1 GOhm of input resistance, and the
+the tap. A force 10 mV away from the tap would drive 0.17 uA through the
+isolation, 0.03% of the sense current, for the microsecond it stays on.
+The meter must have at least 1 GOhm of input resistance, and the
 GATE reading dwells 50 us, because the line starts there from the tap
 voltage. In the function run at tt (ran with this commit's func.sp) the
 SET reading came within -0.027% of the drop and the GATE reading within
