@@ -95,6 +95,15 @@ The extracted array holds 620 MOS devices, 32 of them shorted dummies. The op be
 
 The mirror array is drawn by `layout/valsink_array.tcl` (840 x 235 um, 0.197 mm2); datasheet section 9 gives its floorplan and its source return. The crossings of the supply and temperature ranges were run with `make crossings` on the schematic array and are recorded in doc/crossings.rst; they were not run again on the extracted array.
 
+The configuration holds four planted faults, each a patch that signoff applies to a copy of the project. Each must turn a passing row into a failing one.
+
+| Fault | Patch in tests/faults/ | What it changes | Row that catches it |
+|---|---|---|---|
+| swapped_tap_leaves_min, _max | swapped_tap_leaves.patch | the two legs of one level-0 node of the tap tree are exchanged, so codes 14 and 15 select each other's tap | set_step_min, set_step_max |
+| long_trim_segment | long_trim_segment.patch | one trim segment is 2.98 um long in place of 1.98 um, which moves the model's set-network resistance at code 20 and below | set_step_max |
+| swapped_array_tiles | swapped_array_tiles.patch | two channel tiles of row 1 are exchanged in the layout script; LVS still matches | centroid |
+| swapped_tmc_selects | swapped_tmc_selects.patch | the controller's SET and GATE selects are exchanged in the RTL | controller_bench |
+
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## 3 Sign-off
