@@ -48,7 +48,7 @@ NETLIST = {
     "ls_clr":      "schematic",
     "pok_ramp":    "schematic",
     "layout":      "drawn layout",
-    "model":       "model",
+    "model":       "model against extracted array",
     "tmc_bench":   "logic simulation",
     "tmc_reset":   "logic simulation",
     "tmc_flow":    "routed layout",
@@ -61,10 +61,14 @@ TAG_WORDS = {
     "extracted array and schematic": "a ratio of the same bench on both netlists",
     "schematic":        "a block bench on the block's SPICE netlist",
     "drawn layout":     "computed from the layout's geometry record by bench/layout_figures.py",
-    "model":            "the real-number model",
+    "model against extracted array": "the real-number model against the whole circuit with the extracted array",
     "logic simulation": "the controller's RTL or cell netlist in a logic simulator",
     "routed layout":    "the controller after the OpenROAD flow",
 }
+
+# A stretch row's note: "stretch row NAME, met on the schematic: 5.6 us
+# (at most 10) at ss_cold; 3 values from ..."
+STRETCH_NOTE = re.compile(r"^stretch row (\S+), (met|missed|measured)[^:]*: (\S+) [^()]*\([^)]*\) at (.+?)(?:;|$)")
 
 # Checks of a drawn block that stand in its table beside the rows
 DRAWN_CHECKS = {
@@ -226,6 +230,16 @@ def read_values(path):
     return values
 
 
+def stretch_value(row, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TableError(f"stretch row {row} has no number in its note: {text!r}")
+    if not math.isfinite(value):
+        raise TableError(f"stretch row {row} is not finite: {text!r}")
+    return value
+
+
 def worst_figure(report, row):
     """Worst figure of a row, or None where the run made none."""
     spec = report["checks"].get("spec")
@@ -271,10 +285,21 @@ def config_results(config_path, report_path, pending):
         values = read_values(values_path)
     items = {item["name"]: item for item in spec["items"]} if spec else {}
 
+    # signoff gives a stretch row as a note of the spec check, not an item
+    for note in (spec or {}).get("notes", []):
+        found = STRETCH_NOTE.match(note)
+        if found:
+            name_found, verdict, figure, where = found.groups()
+            items.setdefault(name_found, {
+                "status": "pass" if verdict in ("met", "measured") else "fail",
+                "text": f") at {where}", "stretch_figure": stretch_value(name_found, figure)})
+
     results = []
     for row in rows:
-        worst = worst_figure(report, row["name"])
         item = items.get(row["name"])
+        worst = worst_figure(report, row["name"])
+        if worst is None and item is not None and "stretch_figure" in item:
+            worst = item["stretch_figure"]
         reason = pending_reason(pending, f"{name}:spec:{row['name']}")
         result = {"name": row["name"], "about": row.get("about", ""),
                   "locked": row["locked"], "stretch": bool(row.get("stretch")),

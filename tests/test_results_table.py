@@ -64,13 +64,53 @@ class Rows(unittest.TestCase):
         self.assertEqual(row["status"], "not run, pending: the model is not built yet")
         self.assertIsNone(row["worst"])
         self.assertEqual(results_table.figure_text(row), "not run")
-        self.assertEqual(row["netlist"], "model")
+        self.assertEqual(row["netlist"], "model against extracted array")
 
     def test_failed_rows(self):
         rows = by_name(results())
         self.assertEqual(rows["regulation"]["status"], "missed")
         self.assertEqual(rows["code"]["status"],
                          "pending: the trim search stops on a rail at ss_cold")
+
+    def stretch_from_note(self, note):
+        # signoff gives a stretch row only as a note of the spec check
+        import json
+        with open(os.path.join(CASES, "reports", "small", "report.json")) as handle:
+            report = json.load(handle)
+        spec = report["checks"]["spec"]
+        spec["items"] = [item for item in spec["items"] if item["name"] != "untrimmed"]
+        spec["figures"].pop("spec.untrimmed")
+        report["figures"].pop("spec.untrimmed")
+        spec["notes"] = [note]
+        with tempfile.TemporaryDirectory() as folder:
+            os.makedirs(os.path.join(folder, "small", "spec"))
+            shutil.copy(os.path.join(CASES, "reports", "small", "spec", "values.csv"),
+                        os.path.join(folder, "small", "spec", "values.csv"))
+            with open(os.path.join(folder, "small", "report.json"), "w") as handle:
+                json.dump(report, handle)
+            pending = results_table.read_pending(PENDING)
+            config = results_table.config_results(
+                CONFIG, os.path.join(folder, "small", "report.json"), pending)
+        return by_name(config)["untrimmed"]
+
+    def test_stretch_row_from_note(self):
+        row = self.stretch_from_note("stretch row untrimmed, measured on the schematic: "
+                                     "0.549 mA (no limit) at ff_hot; 3 values from 0.458 to 0.549")
+        self.assertEqual(row["status"], "reported")
+        self.assertEqual(row["worst"], 0.549)
+        self.assertEqual(row["at"], "ff_hot")
+
+    def test_stretch_row_missed_in_note(self):
+        row = self.stretch_from_note("stretch row untrimmed, missed on the schematic: "
+                                     "0.458 mA (at least 0.5) at ss_cold; 3 values from 0.458 to 0.549")
+        self.assertEqual(row["status"], "missed, stretch")
+        self.assertEqual(row["worst"], 0.458)
+        self.assertEqual(row["at"], "ss_cold")
+
+    def test_stretch_note_without_number_fails(self):
+        with self.assertRaises(results_table.TableError):
+            self.stretch_from_note("stretch row untrimmed, met on the schematic: "
+                                   "none mA (at most 1) at tt")
 
     def test_reported_row_without_limits(self):
         row = by_name(results())["untrimmed"]
