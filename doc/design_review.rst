@@ -12,7 +12,7 @@ Valsink design review
 The plan was reviewed before design work by reading and hand calculation.
 Each serious case below is held by a fix in the circuit or the test
 procedure, and by a bench figure with a row in ``signoff/valsink.toml``.
-Rows that are not met yet are listed in ``signoff/pending``.
+A row that is not met is listed in ``signoff/pending``.
 
 The following table lists every serious case with its fix and coverage.
 
@@ -52,7 +52,8 @@ The following table lists every serious case with its fix and coverage.
      - serious
      - Trim with the channels on, Kelvin taps for sense and replica,
        return under 8 mOhm computed from the drawn straps.
-     - ``op.offset_pct`` (row return_offset), layout note (not drawn yet)
+     - ``op.offset_pct`` (row return_offset), ``layout.sense_offset_mv``
+       (row sense_offset)
    * - R5
      - With EN low the LED pin rises to 4.4 to 5.4 V across the stack.
      - serious

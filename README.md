@@ -119,7 +119,7 @@ The configuration holds four planted faults, each a patch that signoff applies t
 | swapped_array_tiles | swapped_array_tiles.patch | two channel tiles of row 1 are exchanged in the layout script; LVS still matches | centroid |
 | swapped_tmc_selects | swapped_tmc_selects.patch | the controller's SET and GATE selects are exchanged in the RTL | controller_bench |
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+What is not met or not built is listed in `signoff/pending`, which CI prints. It is empty at commit 69c02b6.
 
 ## 3 Sign-off
 
