@@ -330,3 +330,8 @@ and the currents agreed with the default's to the printed digit. It is
 now in [spice]. The times above come from runs side by side on a loaded
 machine, so they are rough. The crossings configuration keeps the
 default, because its cases were not rerun.
+
+With gminfactor=30, the model bench, the controller's flow and the longer
+function run, the clean-clone ``.ci/run`` of commit 69c02b6 took 1,368 s of
+wall time and 7,206 s of CPU time, and that of commit b47fbc2 1,307 s and
+7,184 s. The op time ratio read 1.385 and 1.243 in those runs.
