@@ -335,3 +335,24 @@ With gminfactor=30, the model bench, the controller's flow and the longer
 function run, the clean-clone ``.ci/run`` of commit 69c02b6 took 1,368 s of
 wall time and 7,206 s of CPU time, and that of commit b47fbc2 1,307 s and
 7,184 s. The op time ratio read 1.385 and 1.243 in those runs.
+
+22 Controller and model in Icarus
+=================================
+
+Icarus Verilog refused to elaborate the controller's next-state lines
+written as ``state_next = tdi ? REPLICA : LOCKED``, because it will not
+assign the conditional's result to an enum without a cast. The four
+test-state lines are now written with if and else, and Yosys gives the
+same 57-cell netlist as before. Icarus also counted ``$countones`` of a
+concatenation wrongly (8 for three bits), so the testbench reads the
+selects through a three-bit wire.
+
+The first model, with one straight drain slope from 1.5 to 3.6 V, read the
+channel current 0.057%, 0.029% and 0.096% high at tt, ss_cold and ff_hot
+against the whole circuit. The unit's current has a knee about 1.2 V below
+VDD, where the drain-protection device, with its gate on VDD, stops passing
+the drain voltage on to the cascode, and the sense drain lies above it
+while the LED pins lie below. The model now has a slope up to the knee and
+another above it, and the slopes scale with the unit current, which the
+bench measures at 0.5 and 0.6 mA. The model bench then read 0.0020%,
+0.0044% and -0.0025% in the CI run of commit b47fbc2.
