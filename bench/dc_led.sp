@@ -4,8 +4,8 @@ dc_led: channel current against LED pin voltage, 0.7 to 3.6 V
 .include idle_controller.spice
 .include ../spice/valsink.spice
 
-Xdut vdd vddd 0 led1 led2 vref ibias atest en trim0 trim1 trim2 trim3 trim4
-+    tck tdi rst_n valsink
+Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
++    trim4 tck tdi rst_n open1 open2 valsink
 
 * both pins forced together, each through its own ammeter
 Vled     led   0    1.5
@@ -26,5 +26,10 @@ let low1 = (i1[16] - i1[0]) / i1[16] * 100
 let low2 = (i2[16] - i2[0]) / i2[16] * 100
 echo "drop_low_pct = $&low1"
 echo "drop_low_pct = $&low2"
+
+* no OPEN flag anywhere on the sweep
+let half = vecmax(v(vddd)) / 2
+let flagged = (vecmax(v(open1)) > half) + (vecmax(v(open2)) > half)
+echo "false_flags = $&flagged"
 .endc
 .end

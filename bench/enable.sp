@@ -1,11 +1,11 @@
-enable: power-up with EN high, then EN low and high, LED pins near 3.6 V
-.param code=16 led_supply=6.6
+enable: power-up and EN steps at both SOFT levels, LED pins near 3.6 V
+.param code=16 led_supply=6.6 soft_start=0
 .include idle_controller.spice
 .include ../spice/valsink.spice
 .include ../tests/cases/led_load.spice
 
-Xdut vdd vddd 0 led1 led2 vref ibias atest en trim0 trim1 trim2 trim3 trim4
-+    tck tdi rst_n valsink
+Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
++    trim4 tck tdi rst_n open1 open2 valsink
 
 * ============================================================================
 * Supplies ramp together over 10 us from 1 us
@@ -25,15 +25,29 @@ Iforward 0 forward 24m
 Dforward forward  0 led_white
 Ratest   atest    0 100meg
 
-* EN follows VDDD, falls at 150 us and rises at 200 us
-Ven      en_force 0 PWL(0 0 1u 0 11u {vddd} 150u {vddd} 150.01u 0 200u 0 200.01u {vddd})
+* ============================================================================
+* Tester pins
+* ============================================================================
+* First run, SOFT low: power-up, EN low at 80 us and high at 100 us. SOFT
+* rises at 120 us, EN falls at 125 us and rises at 135 us into a ramp.
+* Second run, soft_start = 1: power-up with SOFT high.
+Ven      en_force 0 PWL(0 0 1u 0 11u {vddd} 80u {vddd} 80.01u 0 100u 0
++                       100.01u {vddd} 125u {vddd} 125.01u 0 135u 0 135.01u {vddd})
 Ren      en_force en 1k
+Vsoft    soft_force 0 PWL(0 0 1u 0 11u {vddd*soft_start} 120u {vddd*soft_start}
++                         120.01u {vddd})
+Rsoft    soft_force soft 1k
+Csoft    soft     0 10p
 Vtrim4   trim4_force 0 PWL(0 0 1u 0 11u {vddd})
 Rtrim4   trim4_force trim4 1k
 Rtrim0   trim0 0 1k
 Rtrim1   trim1 0 1k
 Rtrim2   trim2 0 1k
 Rtrim3   trim3 0 1k
+Ropen1   open1 0 100k
+Copen1   open1 0 2p
+Ropen2   open2 0 100k
+Copen2   open2 0 2p
 
 .control
 op
@@ -41,7 +55,7 @@ op
 let supply = v(forward) + 3.6
 alterparam led_supply = $&supply
 reset
-tran 20n 260u 0 200n
+tran 20n 190u 0 200n
 
 * largest voltage across any device of one channel unit
 let stack_max = 0
@@ -59,13 +73,28 @@ foreach pair d-c d-s s-c c-m c-k k-m m g-m g
 end
 echo "stack_max_v = $&stack_max"
 
-let en = v(en)
-let i1 = -i(vsupply1)
-let i2 = -i(vsupply2)
 set wr_singlescale
 set wr_vecnames
-wrdata enable.txt en i1 i2
+let en = v(en)
+let en_ok = v(xdut.xcore.en_ok)
+let i1 = -i(vsupply1)
+let i2 = -i(vsupply2)
+let flag1 = v(open1)
+let flag2 = v(open2)
+wrdata enable.txt en en_ok i1 i2 flag1 flag2
 let gate = v(xdut.gate)
 wrdata enable_gate.txt gate
+
+* power-up with SOFT high
+alterparam soft_start = 1
+reset
+tran 20n 110u 0 200n
+let en = v(en)
+let en_ok = v(xdut.xcore.en_ok)
+let i1 = -i(vsupply1)
+let i2 = -i(vsupply2)
+let flag1 = v(open1)
+let flag2 = v(open2)
+wrdata enable_soft.txt en en_ok i1 i2 flag1 flag2
 .endc
 .end

@@ -35,3 +35,5 @@ Rtrim1 trim1_force trim1 1k
 Rtrim2 trim2_force trim2 1k
 Rtrim3 trim3_force trim3 1k
 Rtrim4 trim4_force trim4 1k
+
+.include mode_pins.spice

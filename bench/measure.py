@@ -4,8 +4,10 @@
 # ----------------------------------------------------------------------------
 """Post-processing of the stb and enable benches.
 
-Usage: measure.py stb DIR      prints pm_deg and ugf_mhz of each load case
-       measure.py enable DIR   prints peak_ma, start_us and settle_us, worst channel
+Usage: measure.py stb DIR      prints pm_deg and ugf_mhz of each load case, and
+                               open_pm_deg with LED1 open
+       measure.py enable DIR   prints the start-up and soft-start figures, worst channel
+       measure.py ramp DIR     prints the figures of one soft-start ramp to its end
 
 The benches write their vectors with wrdata (wr_singlescale, wr_vecnames).
 Any file that is missing, empty or not numeric stops the script with a
@@ -168,7 +170,7 @@ def worst(values):
 
 def stb(folder):
     gains = []
-    for case in ("0.7", "3.6"):
+    for case in ("0.7", "3.6", "open"):
         frequency, voltages = complex_columns(
             os.path.join(folder, f"stb_{case}_voltage.txt"), ["v(a)", "v(b)"])
         frequency_2, currents = complex_columns(
@@ -183,52 +185,193 @@ def stb(folder):
     if gains[0][1] == gains[1][1]:
         raise MeasureError("both load cases give the same loop gain")
 
-    for frequency, gain in gains:
+    # the third case has LED1 open, so its pin is pulled to VSS
+    for case, (frequency, gain) in zip(("", "", "open_"), gains):
         ugf, margin = phase_margin(frequency, gain)
-        print(f"pm_deg = {margin:.3f}")
-        print(f"ugf_mhz = {ugf / 1e6:.4f}")
+        print(f"{case}pm_deg = {margin:.3f}")
+        print(f"{case}ugf_mhz = {ugf / 1e6:.4f}")
+
+
+CHANNELS = ("i1", "i2")
+RECORD_VECTORS = ("time", "en", "en_ok", "i1", "i2", "flag1", "flag2")
+
+
+def read_record(path):
+    """An enable record with every vector that the figures need."""
+    _, table = read_table(path)
+    for name in RECORD_VECTORS:
+        if name not in table:
+            raise MeasureError(f"vector {name} missing from {os.path.basename(path)}")
+    return table
+
+
+def window_values(table, name, start, stop):
+    """Samples of one vector with start <= time < stop."""
+    found = [value for moment, value in zip(table["time"], table[name]) if start <= moment < stop]
+    if not found:
+        raise MeasureError(f"no samples of {name} between {start} and {stop}")
+    return found
+
+
+def first_edge(table, name, threshold, direction, after):
+    """Time of the first crossing of threshold in direction after a moment."""
+    for moment, sense in edges(table["time"], table[name], threshold):
+        if sense == direction and moment > after:
+            return moment
+    raise MeasureError(f"{name} never crosses {threshold:g} after {after * 1e6:g} us")
+
+
+def first_reach(table, name, level, after):
+    """First time after a moment at which a vector reaches level."""
+    for moment, value in zip(table["time"], table[name]):
+        if moment > after and value >= level:
+            return moment
+    raise MeasureError(f"{name} never reaches {level:g} after {after * 1e6:g} us")
+
+
+def flag_count(tables, threshold):
+    """Rising crossings of either OPEN flag over every record."""
+    return sum(sense > 0
+               for table in tables
+               for name in ("flag1", "flag2")
+               for _, sense in edges(table["time"], table[name], threshold))
 
 
 def enable(folder):
-    """Power-up with EN high, then EN low and high again.
+    """Power-up and EN steps at both SOFT levels.
 
-    peak_ma is the largest channel current from the beginning of the record
-    (the supply ramp) until EN falls. start_us runs over the same window
-    until both channels stay within 5% of their value just before EN falls,
-    and settle_us from the EN rising edge until they stay within 2% of their
-    value at the end of the record.
+    enable.txt is power-up with EN high and SOFT low, an EN step with SOFT
+    low (EN falls, then rises), and an EN step into a ramp with SOFT high
+    (EN falls and rises again). enable_soft.txt is power-up with SOFT high.
+    Every figure is the worst of both channels.
+
+    peak_ma     largest current from power-up until EN first falls
+    start_us    from the record's start until within 5% of the value before
+                EN first falls
+    settle_us   from the SOFT low EN step until within 2% of the value before
+                EN falls again (last exit from the band)
+    powerup_settle_us  the same from the internal enable at power-up
+    peak_pct    largest current over final in any case, in percent; final is
+                the settled value of the SOFT low EN step
+    delay_us    from the EN step, or the internal enable at power-up, until
+                10% of final, SOFT high
+    false_flags rising edges of either OPEN flag in both records
     """
-    _, table = read_table(os.path.join(folder, "enable.txt"))
-    for name in ("time", "en", "i1", "i2"):
-        if name not in table:
-            raise MeasureError(f"vector {name} missing from enable.txt")
-    time = table["time"]
-    steps = edges(time, table["en"], 0.5 * max(table["en"]))
-    falling = [moment for moment, direction in steps if direction < 0]
-    if not falling:
-        raise MeasureError("EN never falls")
-    rising = [moment for moment, direction in steps if direction > 0 and moment > falling[0]]
-    if not rising:
-        raise MeasureError("EN never rises again after falling")
-    peak = worst([max(current for moment, current in zip(time, table[channel])
-                      if moment < falling[0])
-                  for channel in ("i1", "i2")])
+    run = read_record(os.path.join(folder, "enable.txt"))
+    soft = read_record(os.path.join(folder, "enable_soft.txt"))
+    time = run["time"]
+    logic = 0.5 * max(run["en"])
+    enable_level = 0.5 * max(run["en_ok"])
+
+    falling_0 = first_edge(run, "en", logic, -1, time[0])
+    rising_0 = first_edge(run, "en", logic, 1, falling_0)
+    falling_1 = first_edge(run, "en", logic, -1, rising_0)
+    rising_1 = first_edge(run, "en", logic, 1, falling_1)
+    enabled = first_edge(run, "en_ok", enable_level, 1, time[0])
+    if enabled > falling_0:
+        raise MeasureError("the internal enable rises only after EN falls")
+
+    peak = worst([max(window_values(run, channel, time[0], falling_0)) for channel in CHANNELS])
     print(f"peak_ma = {peak * 1e3:.4f}")
 
-    windows = {"start_us": (time[0], falling[0], 0.05),
-               "settle_us": (rising[0], time[-1] + 1, 0.02)}
+    windows = {"start_us": (time[0], falling_0, 0.05),
+               "settle_us": (rising_0, falling_1, 0.02),
+               "powerup_settle_us": (enabled, falling_0, 0.02)}
     for figure, (start, stop, band) in windows.items():
-        values = [settle_time(time, table[channel], start, stop, band) * 1e6
-                  for channel in ("i1", "i2")]
+        values = [settle_time(time, run[channel], start, stop, band) * 1e6
+                  for channel in CHANNELS]
         print(f"{figure} = {worst(values):.4f}")
+
+    finals = {channel: window_values(run, channel, rising_0, falling_1)[-1]
+              for channel in CHANNELS}
+    if min(finals.values()) <= 0:
+        raise MeasureError("a channel carries no current before EN falls again")
+    powerup_finals = {channel: window_values(run, channel, time[0], falling_0)[-1]
+                      for channel in CHANNELS}
+    cases = [(run, time[0], falling_0, powerup_finals),
+             (run, rising_0, falling_1, finals),
+             (run, rising_1, time[-1] + 1, finals),
+             (soft, soft["time"][0], soft["time"][-1] + 1, finals)]
+    over = worst([(max(window_values(table, channel, start, stop)) / final[channel] - 1) * 100
+                  for table, start, stop, final in cases for channel in CHANNELS])
+    print(f"peak_pct = {over:.4f}")
+
+    soft_enabled = first_edge(soft, "en_ok", 0.5 * max(soft["en_ok"]), 1, soft["time"][0])
+    delays = []
+    for channel in CHANNELS:
+        level = 0.1 * finals[channel]
+        delays.append(first_reach(run, channel, level, rising_1) - rising_1)
+        delays.append(first_reach(soft, channel, level, soft_enabled) - soft_enabled)
+    print(f"delay_us = {worst(delays) * 1e6:.4f}")
+
+    print(f"false_flags = {flag_count([run, soft], logic)}")
+
+
+def read_finals(path):
+    """The two final channel currents that a ramp bench wrote on one line."""
+    try:
+        with open(path) as handle:
+            fields = handle.read().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if len(fields) != 2:
+        raise MeasureError(f"{path}: two final currents expected, found {len(fields)} fields")
+    try:
+        finals = [float(field) for field in fields]
+    except ValueError:
+        raise MeasureError(f"{path}: final currents are not numbers")
+    if not all(math.isfinite(value) and value > 0 for value in finals):
+        raise MeasureError(f"{path}: final currents must be positive")
+    return dict(zip(CHANNELS, finals))
+
+
+def largest_fall(values):
+    """Largest drop of a record below its running maximum."""
+    highest, fall = values[0], 0.0
+    for value in values:
+        highest = max(highest, value)
+        fall = max(fall, highest - value)
+    return fall
+
+
+def ramp(folder):
+    """EN step into a soft-start ramp, against the final currents.
+
+    rise_us   10 to 90% of final, first crossings
+    delay_us  EN rising edge to 10% of final
+    dip_pct   largest fall below the running maximum from EN until the
+              current first reaches 99% of final, in percent of final
+    peak_pct  largest current over final, in percent
+    Every figure is the worst of both channels.
+    """
+    finals = read_finals(os.path.join(folder, "ramp_final.txt"))
+    _, table = read_table(os.path.join(folder, "ramp.txt"))
+    for name in ("time", "en") + CHANNELS:
+        if name not in table:
+            raise MeasureError(f"vector {name} missing from ramp.txt")
+    enabled = first_edge(table, "en", 0.5 * max(table["en"]), 1, table["time"][0])
+    rises, delays, dips, peaks = [], [], [], []
+    for channel in CHANNELS:
+        final = finals[channel]
+        ten = first_reach(table, channel, 0.1 * final, enabled)
+        ninety = first_reach(table, channel, 0.9 * final, ten)
+        done = first_reach(table, channel, 0.99 * final, ninety)
+        delays.append(ten - enabled)
+        rises.append(ninety - ten)
+        dips.append(largest_fall(window_values(table, channel, enabled, done)) / final * 100)
+        peaks.append((max(table[channel]) / final - 1) * 100)
+    print(f"rise_us = {worst(rises) * 1e6:.4f}")
+    print(f"delay_us = {worst(delays) * 1e6:.4f}")
+    print(f"dip_pct = {worst(dips):.5f}")
+    print(f"peak_pct = {worst(peaks):.5f}")
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("stb", "enable"):
+    if len(argv) != 3 or argv[1] not in ("stb", "enable", "ramp"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        {"stb": stb, "enable": enable}[argv[1]](argv[2])
+        {"stb": stb, "enable": enable, "ramp": ramp}[argv[1]](argv[2])
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

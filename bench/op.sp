@@ -5,8 +5,8 @@ op: operating point at mid code, both channels on the LED load model
 .include ../spice/valsink.spice
 .include ../tests/cases/led_load.spice
 
-Xdut vdd vddd 0 led1 led2 vref ibias atest en trim0 trim1 trim2 trim3 trim4
-+    tck tdi rst_n valsink
+Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
++    trim4 tck tdi rst_n open1 open2 valsink
 
 * ============================================================================
 * LED loads, supply set for 1.5 V at the pins

@@ -1,10 +1,11 @@
 seq: supply sequences of VDD and VDDD, channels forced off without VDDD
 .param code=16
 .include idle_controller.spice
+.include mode_pins.spice
 .include ../spice/valsink.spice
 
-Xdut vdd vddd 0 led1 led2 vref ibias atest en trim0 trim1 trim2 trim3 trim4
-+    tck tdi rst_n valsink
+Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
++    trim4 tck tdi rst_n open1 open2 valsink
 
 * ============================================================================
 * Sequence

@@ -8,8 +8,8 @@ stb: loop gain broken at the gate, both channels on the LED load model
 
 * The core and the controller as in the top level, with the gate net opened
 * between the amplifier output (a) and the array gate (b).
-Xcore vdd vddd 0 led1 led2 vref ibias atest en trim0 trim1 trim2 trim3 trim4
-+     sel_rep sel_set sel_gate a b valsink_core
+Xcore vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
++     trim4 sel_rep sel_set sel_gate open1 open2 a b valsink_core
 Xtmc  tck tdi rst_n sel_rep sel_set sel_gate vddd 0 valsink_tmc
 
 * ============================================================================
@@ -61,5 +61,21 @@ foreach pin 0.7 3.6
   ac dec 20 10 1g
   wrdata stb_{$pin}_current.txt i(vprobe)
 end
+
+* LED1 open: its supply off, so its units pull the pin to VSS
+alter vsupply1 dc = 0
+let supply = $forward + 0.7
+alter vsupply2 dc = $&supply
+op
+let pin_v = v(led1)
+echo "open_pin_v = $&pin_v"
+alter vprobe acmag = 1
+alter iprobe acmag = 0
+ac dec 20 10 1g
+wrdata stb_open_voltage.txt v(a) v(b)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 20 10 1g
+wrdata stb_open_current.txt i(vprobe)
 .endc
 .end

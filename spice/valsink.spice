@@ -4,11 +4,12 @@
 .include valsink_core.spice
 .include ../build/tmc/valsink_tmc.spice
 
-.subckt valsink vdd vddd vss led1 led2 vref ibias atest en
-+ trim0 trim1 trim2 trim3 trim4 tck tdi rst_n
+.subckt valsink vdd vddd vss led1 led2 vref ibias atest en soft
++ trim0 trim1 trim2 trim3 trim4 tck tdi rst_n open1 open2
 
-Xcore vdd vddd vss led1 led2 vref ibias atest en trim0 trim1 trim2 trim3 trim4
-+     sel_rep sel_set sel_gate gate gate valsink_core
+Xcore vdd vddd vss led1 led2 vref ibias atest en soft
++     trim0 trim1 trim2 trim3 trim4 sel_rep sel_set sel_gate open1 open2
++     gate gate valsink_core
 
 Xtmc  tck tdi rst_n sel_rep sel_set sel_gate vddd vss valsink_tmc
 

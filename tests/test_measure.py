@@ -21,28 +21,76 @@ def write_table(path, names, rows):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def enable_record(tau_1, tau_2, bumps=(0.0, 0.0), late_spike=0.0):
-    """Power-up from 0, EN low at 50 us, EN high at 60 us, exponential currents.
+ENABLE_NAMES = ["time", "en", "en_ok", "i1", "i2", "flag1", "flag2"]
+FINAL = 0.024
 
-    Each channel may carry a 1 us Gaussian bump at 10 us, and both a spike at
-    70 us after EN has risen again.
+
+def exponential(since, tau):
+    return FINAL * (1 - math.exp(-since / tau)) if since >= 0 else 0.0
+
+
+def ramp(since, delay, rise):
+    """Linear ramp from zero that starts after delay and lasts rise."""
+    return FINAL * min(1.0, max(0.0, (since - delay) / rise))
+
+
+def enable_record(tau_1, tau_2, bumps=(0.0, 0.0), late_spike=0.0, ramp_delays=(5e-6, 5e-6),
+                  flag_pulse=0.0):
+    """First enable run: power-up with the internal enable at 30 us, EN low at
+    80 us and high at 100 us, low at 125 us and high at 135 us into a 150 us
+    ramp, record to 190 us.
+
+    Each channel may carry a 1 us Gaussian bump at 40 us, both a spike at
+    105 us after the SOFT low EN step, and OPEN1 a pulse at 60 us.
     """
     rows = []
-    for step in range(0, 100001, 10):
-        time = step * 1e-9
-        if time < 50e-6:
-            since, on = time, True
-        elif time < 60e-6:
-            since, on = 0.0, False
-        else:
-            since, on = time - 60e-6, True
-        en = 1.2 if on else 0.0
-        current = [0.024 * (1 - math.exp(-since / tau)) if on else 0.0 for tau in (tau_1, tau_2)]
-        for channel, bump in enumerate(bumps):
-            current[channel] += bump * math.exp(-((time - 10e-6) / 1e-6) ** 2)
-            current[channel] += late_spike * math.exp(-((time - 70e-6) / 0.1e-6) ** 2)
-        rows.append([time, en] + current)
+    for step in range(0, 19001):
+        time = step * 10e-9
+        en = 0.0 if 80e-6 <= time < 100e-6 or 125e-6 <= time < 135e-6 else 1.2
+        en_ok = 3.3 if en and time >= 30e-6 else 0.0
+        current = []
+        for channel, tau in enumerate((tau_1, tau_2)):
+            if time < 80e-6:
+                value = exponential(time - 30e-6, tau)
+            elif time < 100e-6:
+                value = 0.0
+            elif time < 125e-6:
+                value = exponential(time - 100e-6, tau)
+            elif time < 135e-6:
+                value = 0.0
+            else:
+                value = ramp(time - 135e-6, ramp_delays[channel], 150e-6)
+            value += bumps[channel] * math.exp(-((time - 40e-6) / 1e-6) ** 2)
+            value += late_spike * math.exp(-((time - 105e-6) / 0.1e-6) ** 2)
+            current.append(value)
+        flag = 1.2 if flag_pulse and 60e-6 <= time < 61e-6 else 0.0
+        rows.append([time, en, en_ok] + current + [flag, 0.0])
     return rows
+
+
+def soft_record(ramp_delays=(5e-6, 5e-6)):
+    """Second enable run: power-up with SOFT high, internal enable at 40 us."""
+    rows = []
+    for step in range(0, 11001):
+        time = step * 10e-9
+        en_ok = 3.3 if time >= 40e-6 else 0.0
+        current = [ramp(time - 40e-6, delay, 150e-6) for delay in ramp_delays]
+        rows.append([time, 1.2, en_ok] + current + [0.0, 0.0])
+    return rows
+
+
+def write_enable(folder, run, soft=None):
+    write_table(os.path.join(folder, "enable.txt"), ENABLE_NAMES, run)
+    write_table(os.path.join(folder, "enable_soft.txt"), ENABLE_NAMES,
+                soft if soft is not None else soft_record())
+
+
+def enable_figures(run, soft=None):
+    with tempfile.TemporaryDirectory() as folder:
+        write_enable(folder, run, soft)
+        output = _capture(measure.enable, folder)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.splitlines())}
 
 
 class LoopGain(unittest.TestCase):
@@ -103,6 +151,7 @@ class StabilityBench(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_stb_case(folder, "0.7", 1e5)
             write_stb_case(folder, "3.6", 2e5)
+            write_stb_case(folder, "open", 4e5)
             output = _capture(measure.stb, folder)
         ugf = [float(line.split(" = ")[1]) for line in output.splitlines()
                if line.startswith("ugf_mhz")]
@@ -113,6 +162,16 @@ class StabilityBench(unittest.TestCase):
         self.assertAlmostEqual(ugf[1], 0.1572, places=3)
         for margin in margins:
             self.assertAlmostEqual(margin, 51.83, places=1)
+        figures = dict(line.split(" = ") for line in output.splitlines()
+                       if line.startswith("open_"))
+        self.assertAlmostEqual(float(figures["open_ugf_mhz"]), 0.3145, places=3)
+        self.assertAlmostEqual(float(figures["open_pm_deg"]), 51.83, places=1)
+
+    def test_missing_open_case_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_stb_case(folder, "0.7", 1e5)
+            write_stb_case(folder, "3.6", 2e5)
+            self.assertEqual(measure.main(["measure.py", "stb", folder]), 1)
 
     def test_equal_cases_fail(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -141,34 +200,46 @@ class Settling(unittest.TestCase):
 
     def test_enable_worst_channel_both_orders(self):
         for taus in ((1e-6, 2e-6), (2e-6, 1e-6)):
-            with tempfile.TemporaryDirectory() as folder:
-                write_table(os.path.join(folder, "enable.txt"), ["time", "en", "i1", "i2"],
-                            enable_record(*taus))
-                output = _capture(measure.enable, folder)
-            figures = dict(line.split(" = ") for line in output.splitlines())
-            self.assertAlmostEqual(float(figures["start_us"]), 2 * math.log(20), places=1)
-            self.assertAlmostEqual(float(figures["settle_us"]), 2 * math.log(50), places=1)
+            figures = enable_figures(enable_record(*taus))
+            self.assertAlmostEqual(figures["start_us"], 30 + 2 * math.log(20), places=1)
+            self.assertAlmostEqual(figures["settle_us"], 2 * math.log(50), places=1)
+            self.assertAlmostEqual(figures["powerup_settle_us"], 2 * math.log(50), places=1)
 
     def test_enable_peak_both_orders(self):
         for bumps in ((0.015, 0.005), (0.005, 0.015)):
-            with tempfile.TemporaryDirectory() as folder:
-                write_table(os.path.join(folder, "enable.txt"), ["time", "en", "i1", "i2"],
-                            enable_record(1e-6, 1e-6, bumps))
-                output = _capture(measure.enable, folder)
-            figures = dict(line.split(" = ") for line in output.splitlines())
-            self.assertAlmostEqual(float(figures["peak_ma"]), 39.0, places=1)
+            figures = enable_figures(enable_record(1e-6, 1e-6, bumps))
+            self.assertAlmostEqual(figures["peak_ma"], 39.0, places=1)
+            self.assertAlmostEqual(figures["peak_pct"], 62.5, places=1)
 
     def test_enable_peak_ignores_enable_step(self):
-        # a spike after EN rises again is not part of power-up
+        # a spike after EN rises again is not part of power-up, but it is
+        # over final
+        figures = enable_figures(enable_record(1e-6, 1e-6, late_spike=0.012))
+        self.assertAlmostEqual(figures["peak_ma"], 24.0, places=1)
+        self.assertAlmostEqual(figures["peak_pct"], 100 * (0.5 - math.exp(-5)), places=1)
+
+    def test_soft_delay_both_orders(self):
+        # 10% of a 150 us ramp is 15 us after its start
+        for delays in ((5e-6, 20e-6), (20e-6, 5e-6)):
+            figures = enable_figures(enable_record(1e-6, 1e-6, ramp_delays=delays))
+            self.assertAlmostEqual(figures["delay_us"], 35.0, places=1)
+        figures = enable_figures(enable_record(1e-6, 1e-6),
+                                 soft_record(ramp_delays=(5e-6, 25e-6)))
+        self.assertAlmostEqual(figures["delay_us"], 40.0, places=1)
+
+    def test_soft_ramp_that_never_starts_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_table(os.path.join(folder, "enable.txt"), ["time", "en", "i1", "i2"],
-                        enable_record(1e-6, 1e-6, late_spike=0.05))
-            output = _capture(measure.enable, folder)
-        figures = dict(line.split(" = ") for line in output.splitlines())
-        self.assertAlmostEqual(float(figures["peak_ma"]), 24.0, places=1)
+            write_enable(folder, enable_record(1e-6, 1e-6, ramp_delays=(5e-6, 60e-6)))
+            self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
+
+    def test_false_flags_counted(self):
+        self.assertEqual(enable_figures(enable_record(1e-6, 1e-6))["false_flags"], 0)
+        figures = enable_figures(enable_record(1e-6, 1e-6, flag_pulse=1.0))
+        self.assertEqual(figures["false_flags"], 1)
 
     def test_garbled_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
+            write_enable(folder, enable_record(1e-6, 1e-6))
             with open(os.path.join(CASES, "garbled_enable.txt")) as source, \
                     open(os.path.join(folder, "enable.txt"), "w") as target:
                 target.write(source.read())
@@ -178,6 +249,88 @@ class Settling(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
             self.assertEqual(measure.main(["measure.py", "stb", folder]), 1)
+            write_table(os.path.join(folder, "enable.txt"), ENABLE_NAMES,
+                        enable_record(1e-6, 1e-6))
+            self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
+
+    def test_missing_vector_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            rows = [row[:2] + row[3:] for row in enable_record(1e-6, 1e-6)]
+            names = [name for name in ENABLE_NAMES if name != "en_ok"]
+            write_table(os.path.join(folder, "enable.txt"), names, rows)
+            write_table(os.path.join(folder, "enable_soft.txt"), ENABLE_NAMES, soft_record())
+            self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
+
+
+def ramp_record(delays=(10e-6, 10e-6), dips=(0.0, 0.0), overshoot=(0.0, 0.0)):
+    """EN rises at 5 us; each channel ramps linearly over 100 us after its
+    delay, may lose a dip (a share of final) for 2 us at 40 us into the
+    ramp, and may overshoot by a share of final at its end."""
+    rows = []
+    for step in range(0, 25001):
+        time = step * 10e-9
+        en = 1.2 if time >= 5e-6 else 0.0
+        current = []
+        for channel in range(2):
+            since = time - 5e-6 - delays[channel]
+            value = ramp(since, 0.0, 100e-6)
+            if 40e-6 <= since < 42e-6:
+                value -= dips[channel] * FINAL
+            value += overshoot[channel] * FINAL * math.exp(-((since - 105e-6) / 2e-6) ** 2)
+            current.append(value)
+        rows.append([time, en] + current)
+    return rows
+
+
+def ramp_figures(rows, finals="0.024 0.024"):
+    with tempfile.TemporaryDirectory() as folder:
+        write_table(os.path.join(folder, "ramp.txt"), ["time", "en", "i1", "i2"], rows)
+        with open(os.path.join(folder, "ramp_final.txt"), "w") as handle:
+            handle.write(finals + "\n")
+        output = _capture(measure.ramp, folder)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.splitlines())}
+
+
+class Ramp(unittest.TestCase):
+
+    def test_known_ramp(self):
+        # 10% of a 100 us ramp is 10 us in, 90% is 90 us in
+        figures = ramp_figures(ramp_record())
+        self.assertAlmostEqual(figures["rise_us"], 80.0, places=1)
+        self.assertAlmostEqual(figures["delay_us"], 20.0, places=1)
+        self.assertAlmostEqual(figures["dip_pct"], 0.0, places=3)
+        self.assertAlmostEqual(figures["peak_pct"], 0.0, places=3)
+
+    def test_worst_channel_both_orders(self):
+        for delays, dips, overshoot in (((10e-6, 30e-6), (0.01, 0.003), (0.02, 0.005)),
+                                        ((30e-6, 10e-6), (0.003, 0.01), (0.005, 0.02))):
+            figures = ramp_figures(ramp_record(delays, dips, overshoot))
+            self.assertAlmostEqual(figures["delay_us"], 40.0, places=1)
+            self.assertAlmostEqual(figures["dip_pct"], 1.0, places=1)
+            self.assertAlmostEqual(figures["peak_pct"], 2.0, places=1)
+
+    def test_final_against_a_larger_final(self):
+        # a final twice as large is never reached past 10%
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(os.path.join(folder, "ramp.txt"), ["time", "en", "i1", "i2"],
+                        ramp_record())
+            with open(os.path.join(folder, "ramp_final.txt"), "w") as handle:
+                handle.write("0.048 0.024\n")
+            self.assertEqual(measure.main(["measure.py", "ramp", folder]), 1)
+
+    def test_garbled_finals_fail(self):
+        for finals in ("0.024", "0.024 x", "-0.024 0.024", ""):
+            with tempfile.TemporaryDirectory() as folder:
+                write_table(os.path.join(folder, "ramp.txt"), ["time", "en", "i1", "i2"],
+                            ramp_record())
+                with open(os.path.join(folder, "ramp_final.txt"), "w") as handle:
+                    handle.write(finals + "\n")
+                self.assertEqual(measure.main(["measure.py", "ramp", folder]), 1)
+
+    def test_missing_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(measure.main(["measure.py", "ramp", folder]), 1)
 
 
 def _capture(function, *arguments):
