@@ -5,7 +5,7 @@
 """Model parameters from block runs at one corner, and the model's error.
 
 error_pct compares each channel of the model with the whole circuit at
-mid code with both LED pins at 1.5 V. The parameter file is left in
+each of POINTS (trim code, both LED pins at one voltage). The parameter file is left in
 SIGNOFF_DIR as model_params.txt.
 
 Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER,
@@ -31,8 +31,8 @@ SET_TEMPS = (-20, 27, 90)
 TEMP_REF = 27
 SENSE_A = 0.5e-3
 REFERENCE_DROP = 0.6
-POINT_CODE = 16
-POINT_PIN = 1.5
+# compared points: mid code, and a code with three bits set across the pin range
+POINTS = ((16, 1.5), (21, 0.7), (21, 1.5), (21, 3.6))
 
 # amplifier loop resistance: nominal, then about -17% and +20% of sense current
 AMP_OHMS = (1200.0, 1440.0, 1000.0)
@@ -341,42 +341,39 @@ def mux_deck(header_path, netlist_path):
     return "\n".join(lines)
 
 
-def circuit_deck(header_path, netlist_path, code, pin):
-    """Whole circuit, controller in reset, both LED pins forced to pin."""
+def circuit_deck(header_path, netlist_path, points):
+    """Whole circuit, controller in reset, both LED pins forced, at each
+    (code, pin) of points; figures carry the point's index."""
     lines = deck_start("model point: whole circuit with the LED pins forced",
                        header_path, netlist_path)
     lines += [
         # plain Newton ended in NaN in a controller flip-flop at ss and -20 C
         ".option noopiter",
-        f".param code={code} enable=1",
+        f".param code={points[0][0]} enable=1",
         f".include {ROOT}/bench/fixture.spice",
         f".include {ROOT}/bench/idle_controller.spice",
         f".include {ROOT}/spice/valsink.spice",
         "Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3",
         "+    trim4 tck tdi rst_n open1 open2 valsink",
-        f"Vled    led 0 {pin}",
+        f"Vled    led 0 {points[0][1]}",
         "Vmeter1 led led1 0",
         "Vmeter2 led led2 0",
         "Ratest  atest 0 100meg",
         ".control",
         "set num_threads = 1",
-        "op",
-        "let current = i(vmeter1) * 1000",
-        'echo "circuit_led1_ma = $&current"',
-        "let current = i(vmeter2) * 1000",
-        'echo "circuit_led2_ma = $&current"',
-        "let level = v(vref)",
-        'echo "circuit_vref_v = $&level"',
-        "let level = v(xdut.xcore.tap)",
-        'echo "circuit_tap_v = $&level"',
-        "let level = v(xdut.gate)",
-        'echo "circuit_gate_v = $&level"',
-        "let level = v(xdut.xcore.sd)",
-        'echo "circuit_sd_v = $&level"',
-        "let level = v(xdut.xcore.vcasc)",
-        'echo "circuit_vcasc_v = $&level"',
-        ".endc", ".end", "",
     ]
+    code = points[0][0]
+    for index, (point_code, pin) in enumerate(points):
+        if point_code != code:
+            lines += [f"alterparam code = {point_code}", "reset"]
+            code = point_code
+        lines += [f"alter vled dc = {pin}", "op"]
+        for name, vector in (("led1_ma", "i(vmeter1) * 1000"), ("led2_ma", "i(vmeter2) * 1000"),
+                             ("vref_v", "v(vref)"), ("tap_v", "v(xdut.xcore.tap)"),
+                             ("gate_v", "v(xdut.gate)"), ("sd_v", "v(xdut.xcore.sd)"),
+                             ("vcasc_v", "v(xdut.xcore.vcasc)")):
+            lines += [f"let level = {vector}", f'echo "circuit_{name}_{index} = $&level"']
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -658,16 +655,18 @@ def main():
                 "",
             ]))
 
-        # model and transistors at one point
-        model = run_model(folder, parameter_path, vdd, temp, POINT_CODE, POINT_PIN)
-        names = ["circuit_led1_ma", "circuit_led2_ma", "circuit_vref_v", "circuit_tap_v",
-                 "circuit_gate_v", "circuit_sd_v", "circuit_vcasc_v"]
+        # model and transistors at each point
+        models = [run_model(folder, parameter_path, vdd, temp, code, pin)
+                  for code, pin in POINTS]
+        names = [f"circuit_{name}_{index}" for index in range(len(POINTS))
+                 for name in ("led1_ma", "led2_ma", "vref_v", "tap_v", "gate_v", "sd_v",
+                              "vcasc_v")]
         circuit = read_figures(simulate(folder, "circuit",
-                                        circuit_deck(header_path, netlist_path,
-                                                     POINT_CODE, POINT_PIN)),
+                                        circuit_deck(header_path, netlist_path, POINTS)),
                                names, "circuit")
-        errors = [error_pct(model[f"model_led{channel}_ma"], circuit[f"circuit_led{channel}_ma"])
-                  for channel in (1, 2)]
+        errors = [error_pct(models[index][f"model_led{channel}_ma"],
+                            circuit[f"circuit_led{channel}_ma_{index}"])
+                  for index in range(len(POINTS)) for channel in (1, 2)]
     except (OSError, ModelError, trim.TrimError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
@@ -675,7 +674,6 @@ def main():
     # ------------------------------------------------------------------------
     # Figures
     # ------------------------------------------------------------------------
-    print(f"point_code = {POINT_CODE}")
     for name in ("set_ohm_0", "set_ohm_16", "set_ohm_31", "set_tc1_16", "set_tc2_16",
                  "amp_offset_v", "amp_gate_v", "amp_gain", "clamp_gate_v",
                  "gate_vt_v", "gate_k_a_per_v2", "ratio_1", "ratio_2", "ratio_replica",
@@ -685,10 +683,14 @@ def main():
         print(f"{name} = {parameters[name]:.6g}")
     print(f"vcasc_v = {amplifier['vcasc_v']:.5f}")
     print(f"array_vcasc_v = {array['array_vcasc_v']:.5f}")
-    for name in MODEL_FIGURES:
-        print(f"{name} = {model[name]:.6f}")
-    for name in names:
-        print(f"{name} = {circuit[name]:.6f}")
+    for index, (code, pin) in enumerate(POINTS):
+        print(f"point_{index}_code = {code}")
+        print(f"point_{index}_pin_v = {pin}")
+        for name in MODEL_FIGURES:
+            print(f"{name}_{index} = {models[index][name]:.6f}")
+        for name in names:
+            if name.endswith(f"_{index}"):
+                print(f"{name} = {circuit[name]:.6f}")
     for error in errors:
         print(f"error_pct = {error:.4f}")
     blocks = sum(seconds for name, seconds in CPU_SECONDS.items() if name != "circuit")

@@ -15,11 +15,14 @@ module valsink_model (
     input  logic       sel_rep,
     input  logic       sel_set,
     input  logic       sel_gate,
+    input  logic       soft_start,   // SOFT pin: ramp the channels at enable
     output real        i_led1,       // A, into LED1
     output real        i_led2,       // A, into LED2
     output real        i_atest,      // A, into ATEST at v_atest (REPLICA, else 0)
     output real        v_atest_open, // V, ATEST unloaded (tap in SET, gate in GATE, else 0)
-    output real        r_atest       // Ohm, source resistance of ATEST in SET and GATE
+    output real        r_atest,      // Ohm, source resistance of ATEST in SET and GATE
+    output logic       open1,        // open-LED flags
+    output logic       open2
 );
 
     // ========================================================================
@@ -29,8 +32,10 @@ module valsink_model (
     localparam real TEMP_REF  = 27.0;
     localparam real PIN_MID   = 1.5;
     localparam real PIN_LOW   = 0.7;
-    localparam int  SCALARS   = 19;
+    localparam int  SCALARS   = 28;
     localparam int  PASSES    = 6;
+    localparam int  HALVINGS  = 60;
+    localparam real TICK_NS   = 100.0;
 
     // set network, VDD to the tap, at TEMP_REF
     real set_ohm [0:CODES-1];
@@ -62,6 +67,17 @@ module valsink_model (
     real mux_set_ohm;
     real mux_gate_ohm;
 
+    // VDD detector, soft start and open-LED detectors
+    real vdd_on_v;
+    real vdd_off_v;
+    real vdd_delay_us;
+    real ramp_delay_us;
+    real ramp_rise_us;
+    real open_threshold_v;
+    real open_hysteresis_v;
+    real open_delay_us;
+    real open_release_us;
+
     bit loaded = 0;
 
     // ========================================================================
@@ -72,7 +88,9 @@ module valsink_model (
         "gate_vt_v", "gate_k_a_per_v2", "ratio_1", "ratio_2", "ratio_replica",
         "drain_slope_low_per_v", "drain_slope_mid_per_v", "drain_slope_high_per_v",
         "drain_knee_below_vdd_v", "drain_ref_a", "drain_power_low", "drain_power_mid",
-        "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm"};
+        "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm",
+        "vdd_on_v", "vdd_off_v", "vdd_delay_us", "ramp_delay_us", "ramp_rise_us",
+        "open_threshold_v", "open_hysteresis_v", "open_delay_us", "open_release_us"};
 
     bit scalar_seen [0:SCALARS-1];
     bit code_seen   [0:3*CODES-1];
@@ -98,6 +116,15 @@ module valsink_model (
             16: mux_replica_ohm      = value;
             17: mux_set_ohm          = value;
             18: mux_gate_ohm         = value;
+            19: vdd_on_v             = value;
+            20: vdd_off_v            = value;
+            21: vdd_delay_us         = value;
+            22: ramp_delay_us        = value;
+            23: ramp_rise_us         = value;
+            24: open_threshold_v     = value;
+            25: open_hysteresis_v    = value;
+            26: open_delay_us        = value;
+            27: open_release_us      = value;
         endcase
     endfunction
 
@@ -182,6 +209,8 @@ module valsink_model (
                 $fatal(1, "%s: set network parameters of code %0d are missing", file, code);
         if (amp_gain <= 0.0 || gate_k <= 0.0 || drain_ref_a <= 0.0)
             $fatal(1, "%s: amp_gain, gate_k_a_per_v2 and drain_ref_a must be positive", file);
+        if (ramp_rise_us <= 0.0 || vdd_off_v > vdd_on_v)
+            $fatal(1, "%s: ramp_rise_us must be positive and vdd_off_v at most vdd_on_v", file);
 
         loaded = 1;
     end
@@ -224,6 +253,100 @@ module valsink_model (
         return gate_vt_v + $sqrt(i_unit / gate_k);
     endfunction
 
+    // The residual I - I_unit g(VDD - I R) rises with I, since g falls as
+    // the sense drain falls, so the root lies between 0 and I_unit g(VDD).
+    function automatic real clamp_current(input real i_clamp_unit, input real r);
+        real low = 0.0;
+        real high = i_clamp_unit * drain_gain(vdd, i_clamp_unit);
+        real middle;
+        for (int halving = 0; halving < HALVINGS; halving++) begin
+            middle = 0.5 * (low + high);
+            if (middle - i_clamp_unit * drain_gain(vdd - middle * r, i_clamp_unit) > 0.0)
+                high = middle;
+            else
+                low = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    // ========================================================================
+    // VDD detector, soft start and open-LED detectors
+    // ========================================================================
+    // A tick of TICK_NS steps the timed parts. The internal enable follows EN
+    // once VDD has stayed above vdd_on_v for vdd_delay_us, and falls below
+    // vdd_off_v. With SOFT high at its rising edge the channels ramp on a
+    // line through 10% at ramp_delay_us and 90% ramp_rise_us later.
+    real vdd_high_since_us = -1.0;
+    real enabled_at_us     = 0.0;
+    real ramp_scale        = 1.0;
+    real open_since_us [1:2] = '{-1.0, -1.0};
+    real clear_since_us [1:2] = '{-1.0, -1.0};
+    bit  vdd_ok = 0, en_ok = 0, ramping = 0;
+
+    initial begin
+        open1 = 1'b0;
+        open2 = 1'b0;
+    end
+
+    function automatic logic open_flag(input int channel, input real v_pin, input logic flag,
+                                       input real now_us);
+        if (!en_ok) begin
+            open_since_us[channel] = -1.0;
+            clear_since_us[channel] = -1.0;
+            return 1'b0;
+        end
+        if (v_pin < open_threshold_v) begin
+            clear_since_us[channel] = -1.0;
+            if (open_since_us[channel] < 0.0)
+                open_since_us[channel] = now_us;
+            return flag || now_us - open_since_us[channel] >= open_delay_us;
+        end
+        open_since_us[channel] = -1.0;
+        if (v_pin > open_threshold_v + open_hysteresis_v) begin
+            if (clear_since_us[channel] < 0.0)
+                clear_since_us[channel] = now_us;
+            return flag && now_us - clear_since_us[channel] < open_release_us;
+        end
+        clear_since_us[channel] = -1.0;
+        return flag;
+    endfunction
+
+    always #(TICK_NS) if (loaded) begin : timed
+        real now_us;
+        now_us = $realtime / 1000.0;
+
+        if (vdd < vdd_off_v || (vdd < vdd_on_v && !vdd_ok)) begin
+            vdd_high_since_us = -1.0;
+            vdd_ok = 0;
+        end else if (!vdd_ok) begin
+            if (vdd_high_since_us < 0.0)
+                vdd_high_since_us = now_us;
+            vdd_ok = now_us - vdd_high_since_us >= vdd_delay_us;
+        end
+
+        if (vdd_ok && en === 1'b1 && !en_ok) begin
+            en_ok = 1;
+            enabled_at_us = now_us;
+            ramping = soft_start === 1'b1;
+        end else if (!(vdd_ok && en === 1'b1)) begin
+            en_ok = 0;
+            ramping = 0;
+        end
+
+        if (!en_ok)
+            ramp_scale = 0.0;
+        else if (!ramping)
+            ramp_scale = 1.0;
+        else begin
+            ramp_scale = 0.1 + 0.8 * (now_us - enabled_at_us - ramp_delay_us) / ramp_rise_us;
+            ramp_scale = ramp_scale < 0.0 ? 0.0 : ramp_scale > 1.0 ? 1.0 : ramp_scale;
+            ramping = ramp_scale < 1.0;
+        end
+
+        open1 <= open_flag(1, v_led1, open1, now_us);
+        open2 <= open_flag(2, v_led2, open2, now_us);
+    end
+
     // ========================================================================
     // Loop, channels and test mux
     // ========================================================================
@@ -231,7 +354,7 @@ module valsink_model (
     bit  on, state_rep, state_set, state_gate;
 
     always @* begin
-        on = loaded && en === 1'b1;
+        on = loaded && en === 1'b1 && en_ok && ramp_scale > 0.0;
 
         // The controller's selects are one-hot or all low. Any other
         // combination is taken as OFF here.
@@ -248,13 +371,10 @@ module valsink_model (
             r_tap    = tap_ohm(trim, temp_c);
             r_string = tap_ohm(0, temp_c);
 
-            // largest sense current, gate on the clamp
-            i_unit = unit_current(clamp_gate_v);
-            v_sd   = vdd;
-            for (int pass = 0; pass < PASSES; pass++) begin
-                i_limit = i_unit * drain_gain(v_sd, i_unit);
-                v_sd    = vdd - i_limit * r_string;
-            end
+            // Largest sense current, gate on the clamp. It solves
+            // I = I_unit g(VDD - I R_string) by halving, because a fixed-point
+            // pass alternates where the sense drain falls below the pin range.
+            i_limit = clamp_current(unit_current(clamp_gate_v), r_string);
 
             // regulation: V_tap = VREF + offset + finite-gain error
             if (vdd - vref - amp_offset_v > 0.0) begin
@@ -277,6 +397,11 @@ module valsink_model (
             end
         end
 
+        // the ramp takes the sense current from zero to its regulated value
+        i_sense = i_sense * ramp_scale;
+        i_unit  = i_unit * ramp_scale;
+        if (i_unit > 0.0)
+            v_gate = gate_for(i_unit);
         v_tap  = vdd - i_sense * r_tap;
         i_led1 = ratio_1 * i_unit * drain_gain(v_led1, i_unit);
         i_led2 = ratio_2 * i_unit * drain_gain(v_led2, i_unit);

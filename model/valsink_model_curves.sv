@@ -15,6 +15,8 @@ module valsink_model_curves;
     logic       en;
     logic [4:0] trim;
     logic       sel_rep, sel_set, sel_gate;
+    logic       soft_start = 1'b0;
+    logic       open1, open2;
     real        i_led1, i_led2, i_atest, v_atest_open, r_atest;
 
     valsink_model dut (.*);
@@ -63,7 +65,15 @@ module valsink_model_curves;
         sel_rep  = 1'b0;
         sel_set  = 1'b0;
         sel_gate = 1'b0;
-        #1;
+        vdd      = VDD_NOMINAL;
+        vref     = VDD_NOMINAL - DROP;
+        temp_c   = TRIM_TEMP;
+        v_led1   = PIN;
+        v_led2   = PIN;
+        trim     = 5'd16;
+
+        // past the VDD detector's delay
+        #200us;
 
         // trim as the tester does, on the sum of both channels
         trimmed = 0;

@@ -9,6 +9,8 @@ module valsink_model_point;
     logic       en;
     logic [4:0] trim;
     logic       sel_rep, sel_set, sel_gate;
+    logic       soft_start = 1'b0;
+    logic       open1, open2;
     real        i_led1, i_led2, i_atest, v_atest_open, r_atest;
     int         code;
 
@@ -36,7 +38,8 @@ module valsink_model_point;
         sel_set  = 1'b0;
         sel_gate = 1'b0;
 
-        #1;
+        // the VDD detector's delay and any ramp have ended by then
+        #200us;
         $display("model_led1_ma = %.6f", 1e3 * i_led1);
         $display("model_led2_ma = %.6f", 1e3 * i_led2);
         $display("model_sense_ma = %.6f", 1e3 * dut.i_sense);

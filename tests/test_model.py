@@ -304,5 +304,136 @@ class Model(unittest.TestCase):
         self.assertEqual(float(figures["two_selects_v"]), 0.0)
 
 
+
+# ============================================================================
+# Uneven parameters: channels, codes and drain regions differ
+# ============================================================================
+
+def uneven_parameters():
+    """Round parameters with 10 Ohm a code, channel 2 at 47 units, flat
+    slopes that differ by drain region, no current dependence, and a clamp
+    that pulls the sense drain below the pin range."""
+    text = read_case("model_params_round.txt")
+    for code in range(model.CODES):
+        text = re.sub(rf"(?m)^set_ohm_{code} .*$", f"set_ohm_{code} {1200 - 10 * (code - 16)}",
+                      text)
+    for name, value in (("ratio_2", "47"), ("drain_slope_low_per_v", "0.01"),
+                        ("drain_slope_mid_per_v", "0.002"),
+                        ("drain_slope_high_per_v", "0.0005"),
+                        ("drain_power_low", "0"), ("drain_power_mid", "0"),
+                        ("clamp_gate_v", "1.0")):
+        text, count = re.subn(rf"(?m)^{name} .*$", f"{name} {value}", text)
+        assert count == 1, name
+    return text
+
+
+def drain_gain(pin, vdd=3.3):
+    """Relative unit current of the uneven parameters, by hand."""
+    knee = vdd - 1.1
+    if pin >= knee:
+        return 1 + 0.002 * (knee - 1.5) + 0.0005 * (pin - knee)
+    if pin >= 1.5:
+        return 1 + 0.002 * (pin - 1.5)
+    if pin >= 0.7:
+        return 1 + 0.01 * (pin - 1.5)
+    return (1 + 0.01 * (0.7 - 1.5)) * pin / 0.7
+
+
+class UnevenModel(unittest.TestCase):
+
+    def point(self, code, pin):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "params.txt")
+            with open(path, "w") as handle:
+                handle.write(uneven_parameters())
+            return model.run_model(folder, path, 3.3, 27.0, code, pin)
+
+    def test_channels_codes_and_regions(self):
+        # code 21: 1150 Ohm to the tap, 1360 Ohm of string above the sense drain
+        sense = 0.6 / 1150
+        unit = sense / drain_gain(3.3 - sense * 1360)
+        for pin in (0.7, 1.5, 3.6):
+            figures = self.point(21, pin)
+            self.assertAlmostEqual(figures["model_led1_ma"], 48e3 * unit * drain_gain(pin),
+                                   places=4)
+            self.assertAlmostEqual(figures["model_led2_ma"], 47e3 * unit * drain_gain(pin),
+                                   places=4)
+        self.assertAlmostEqual(self.point(21, 1.5)["model_tap_v"], 2.7, places=5)
+
+    def test_code_order(self):
+        # a higher code has less resistance to the tap, so more current
+        self.assertGreater(self.point(22, 1.5)["model_led1_ma"],
+                           self.point(21, 1.5)["model_led1_ma"] * 1.008)
+
+    def test_clamp_below_the_pin_range(self):
+        # The clamp unit carries 12.5 mA/V2 x 0.4^2 = 2 mA, and the drain
+        # settles below 0.7 V, where a pass of I = I_unit g(VDD - I R) swings
+        # by 3.9 times its error. The channel carries 48 x 2 mA at 1.5 V.
+        sources = model.MODEL_SOURCES
+        bench = os.path.join(CASES, "model_states.sv")
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "params.txt")
+            with open(path, "w") as handle:
+                handle.write(uneven_parameters())
+            image = os.path.join(folder, "states.vvp")
+            subprocess.run(["iverilog", "-g2012", "-o", image] + sources[:1] + [bench],
+                           check=True, capture_output=True)
+            result = subprocess.run(["vvp", "-n", image, f"+params={path}"],
+                                    capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout))
+        self.assertAlmostEqual(float(figures["clamp_ma"]), 96.0, places=3)
+
+
+# ============================================================================
+# VDD detector, ramp and open flags
+# ============================================================================
+
+class Modes(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        bench = os.path.join(CASES, "model_modes.sv")
+        with tempfile.TemporaryDirectory() as folder:
+            image = os.path.join(folder, "modes.vvp")
+            subprocess.run(["iverilog", "-g2012", "-o", image, model.MODEL_SOURCES[0], bench],
+                           check=True, capture_output=True)
+            result = subprocess.run(["vvp", "-n", image, f"+params={ROUND}"],
+                                    capture_output=True, text=True)
+        cls.output = result.stdout + result.stderr
+        cls.returncode = result.returncode
+        cls.figures = {name: float(value)
+                       for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout)}
+
+    def test_runs(self):
+        self.assertEqual(self.returncode, 0, self.output)
+
+    def test_vdd_detector_delay(self):
+        # 20 us after VDD rises at 10 us
+        self.assertEqual(self.figures["before_delay_ma"], 0.0)
+        self.assertAlmostEqual(self.figures["after_delay_ma"], 24.0, places=3)
+
+    def test_ramp_points(self):
+        # 10% at 25 us, 90% 100 us later, on one line
+        self.assertAlmostEqual(self.figures["ramp_10_ma"], 2.4, delta=0.03)
+        self.assertAlmostEqual(self.figures["ramp_50_ma"], 12.0, delta=0.03)
+        self.assertAlmostEqual(self.figures["ramp_90_ma"], 21.6, delta=0.03)
+        self.assertAlmostEqual(self.figures["ramp_end_ma"], 24.0, places=3)
+
+    def test_open_flag_timing(self):
+        # OPEN1 is the flags' high bit: 15 us to raise, 10 us to release
+        self.assertEqual(self.figures["glitch_flags"], 0)
+        self.assertEqual(self.figures["early_flags"], 0)
+        self.assertEqual(self.figures["open_flags"], 2)
+        self.assertEqual(self.figures["inside_band_flags"], 2)
+        self.assertEqual(self.figures["early_release_flags"], 2)
+        self.assertEqual(self.figures["released_flags"], 0)
+        self.assertEqual(self.figures["open_again_flags"], 2)
+        self.assertEqual(self.figures["disabled_flags"], 0)
+
+    def test_brownout(self):
+        self.assertAlmostEqual(self.figures["restarted_ma"], 24.0, places=3)
+        self.assertEqual(self.figures["brownout_ma"], 0.0)
+
 if __name__ == "__main__":
     unittest.main()

@@ -62,11 +62,14 @@ module tmc_bench;
         .sel_rep      (sel_rep),
         .sel_set      (sel_set),
         .sel_gate     (sel_gate),
+        .soft_start   (1'b0),
         .i_led1       (i_led1),
         .i_led2       (i_led2),
         .i_atest      (i_atest),
         .v_atest_open (v_atest_open),
-        .r_atest      (r_atest)
+        .r_atest      (r_atest),
+        .open1        (),
+        .open2        ()
     );
 
     // ========================================================================

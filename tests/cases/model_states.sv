@@ -10,28 +10,30 @@ module model_states;
     logic       en = 1'b1;
     logic [4:0] trim = 5'd16;
     logic       sel_rep = 1'b0, sel_set = 1'b0, sel_gate = 1'b0;
+    logic       soft_start = 1'b0;
+    logic       open1, open2;
     real        i_led1, i_led2, i_atest, v_atest_open, r_atest;
 
     valsink_model dut (.*);
 
     initial begin
-        #1 en = 1'b0;
-        #1 $display("off_ma = %.6f", 1e3 * i_led1);
+        #100us en = 1'b0;
+        #1us $display("off_ma = %.6f", 1e3 * i_led1);
         en = 1'b1;
         vref = 0.0;
-        #1 $display("clamp_ma = %.6f", 1e3 * i_led1);
+        #1us $display("clamp_ma = %.6f", 1e3 * i_led1);
         vref = 2.7;
         sel_rep = 1'b1;
-        #1 $display("replica_ma = %.6f", 1e3 * i_atest);
+        #1us $display("replica_ma = %.6f", 1e3 * i_atest);
         sel_rep = 1'b0;
         sel_set = 1'b1;
-        #1 $display("set_v = %.6f", v_atest_open);
+        #1us $display("set_v = %.6f", v_atest_open);
         $display("set_ohm = %.1f", r_atest);
         sel_set = 1'b0;
         sel_gate = 1'b1;
-        #1 $display("gate_v = %.6f", v_atest_open);
+        #1us $display("gate_v = %.6f", v_atest_open);
         sel_set = 1'b1;
-        #1 $display("two_selects_v = %.6f", v_atest_open);
+        #1us $display("two_selects_v = %.6f", v_atest_open);
         $finish;
     end
 
