@@ -143,6 +143,46 @@ def deck_start(title, header_path, netlist_path):
     return [title, f".include {header_path}", f".include {netlist_path}"]
 
 
+def defined_cells(netlist_text):
+    """Names of the subcircuits a netlist defines, lower case."""
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist_text)}
+
+
+def block_deck(deck_text, deck_folder, header_path, netlist_path, cells, parameters=None):
+    """A block bench's deck on the sign-off header and netlist.
+
+    Includes of the project's own block files are dropped where the netlist
+    already defines their cells, so that the netlist (schematic or extracted)
+    is simulated; other includes are made absolute. Each of parameters
+    replaces the value of a .param of the deck, which must exist.
+    """
+    lines = deck_text.splitlines()
+    if not lines:
+        raise ModelError("the block deck is empty")
+    deck = deck_start(lines[0], header_path, netlist_path)
+    pending = dict(parameters or {})
+    for line in lines[1:]:
+        include = re.match(r"(?i)^\s*\.include\s+(\S+)\s*$", line)
+        if include:
+            path = include.group(1)
+            if not os.path.isabs(path):
+                path = os.path.normpath(os.path.join(deck_folder, path))
+            cell = os.path.splitext(os.path.basename(path))[0].lower()
+            if cell in cells:
+                continue
+            line = f".include {path}"
+        elif re.match(r"(?i)^\s*\.param\b", line):
+            for name in list(pending):
+                pattern = rf"(?i)(\b{re.escape(name)}\s*=\s*)(\S+)"
+                if re.search(pattern, line):
+                    line = re.sub(pattern, lambda match: f"{match.group(1)}{pending[name]}", line)
+                    del pending[name]
+        deck.append(line)
+    if pending:
+        raise ModelError(f"the block deck has no .param {', '.join(sorted(pending))}")
+    return "\n".join(deck) + "\n"
+
+
 def pair_levels(pairs):
     """Lines altering each (true source, complement source, high) pair."""
     lines = []

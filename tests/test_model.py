@@ -211,6 +211,36 @@ class Parsing(unittest.TestCase):
             model.format_parameters(parameters, [])
 
 
+class BlockDeck(unittest.TestCase):
+
+    DECK = ("ss_ramp: a block bench\n.param code=16 load=70p\n"
+            ".include ../../spice/valsink_ss.spice\n.include ../../spice/valsink_ea.spice\n"
+            ".include ../fixture.spice\nV1 a 0 1\n")
+
+    def test_cells_dropped_and_includes_absolute(self):
+        deck = model.block_deck(self.DECK, "/project/bench/block", "/run/header.spice",
+                                "/run/netlist.spice", {"valsink_ss"}, {"code": 21})
+        lines = deck.splitlines()
+        self.assertEqual(lines[:3], ["ss_ramp: a block bench", ".include /run/header.spice",
+                                     ".include /run/netlist.spice"])
+        self.assertIn(".param code=21 load=70p", lines)
+        self.assertNotIn("valsink_ss.spice", deck)
+        self.assertIn(".include /project/spice/valsink_ea.spice", lines)
+        self.assertIn(".include /project/bench/fixture.spice", lines)
+
+    def test_unknown_parameter_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.block_deck(self.DECK, "/b", "/h", "/n", set(), {"codes": 21})
+
+    def test_empty_deck_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.block_deck("", "/b", "/h", "/n", set())
+
+    def test_defined_cells(self):
+        text = ".subckt valsink_ss a b\n.ends\n  .SUBCKT Valsink_Old x\n.ends\n"
+        self.assertEqual(model.defined_cells(text), {"valsink_ss", "valsink_old"})
+
+
 class Simulation(unittest.TestCase):
 
     def test_deck_that_stops_fails(self):
