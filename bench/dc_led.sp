@@ -29,7 +29,7 @@ echo "drop_low_pct = $&low2"
 
 * no OPEN flag anywhere on the sweep
 let half = vecmax(v(vddd)) / 2
-let flagged = (vecmax(v(open1)) > half) + (vecmax(v(open2)) > half)
+let flagged = (vecmax(v(open1)) gt half) + (vecmax(v(open2)) gt half)
 echo "false_flags = $&flagged"
 .endc
 .end

@@ -46,7 +46,7 @@ let release = (flag_clear - 53u) * 1e6
 echo "open_delay_us = $&delay"
 echo "release_us = $&release"
 meas tran other_flag max v(open2) from = 0 to = 103u
-let false_flags = other_flag > half
+let false_flags = other_flag gt half
 echo "false_flags = $&false_flags"
 
 * other channel over 10 us windows, the first two after each event and
