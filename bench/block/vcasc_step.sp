@@ -3,7 +3,6 @@ vcasc_step: vcasc hold against an opening string, start-up and output impedance
 * vcasc_step.sp    vcasc dip, recovery and bias current
 * ----------------------------------------------------------------------------
 .include ../../spice/valsink_bias.spice
-.include ../../spice/valsink_array.spice
 
 * ============================================================================
 * Supplies and inputs
@@ -20,12 +19,33 @@ Ren    en_s   en     1k
 Renb   en_bs  en_b   1k
 
 * ============================================================================
+* Array load
+* ============================================================================
+* The array's units as kit devices, each channel's 48 units as one device of
+* their summed width and fingers. The drawn array's extraction would cost
+* twenty times the CPU for the same load.
+.subckt array_lumped gate vcasc sd rd led1 led2 vdd vss
+XMPS   sd     vdd    ncs    vss  sg13_hv_nmos w=100u   l=0.5u ng=1
+XMCS   ncs    vcasc  nms    vss  sg13_hv_nmos w=300u   l=1u   ng=3
+XMMS   nms    gate   vss    vss  sg13_hv_nmos w=200u   l=1u   ng=2
+XMPR   rd     vdd    ncr    vss  sg13_hv_nmos w=100u   l=0.5u ng=1
+XMCR   ncr    vcasc  nmr    vss  sg13_hv_nmos w=300u   l=1u   ng=3
+XMMR   nmr    gate   vss    vss  sg13_hv_nmos w=200u   l=1u   ng=2
+XMP1   led1   vdd    nc1    vss  sg13_hv_nmos w=4800u  l=0.5u ng=48
+XMC1   nc1    vcasc  nm1    vss  sg13_hv_nmos w=14400u l=1u   ng=144
+XMM1   nm1    gate   vss    vss  sg13_hv_nmos w=9600u  l=1u   ng=96
+XMP2   led2   vdd    nc2    vss  sg13_hv_nmos w=4800u  l=0.5u ng=48
+XMC2   nc2    vcasc  nm2    vss  sg13_hv_nmos w=14400u l=1u   ng=144
+XMM2   nm2    gate   vss    vss  sg13_hv_nmos w=9600u  l=1u   ng=96
+.ends array_lumped
+
+* ============================================================================
 * Bias and array
 * ============================================================================
 Xbias  ibias vcasc nbias en en_b vdd_bi 0 valsink_bias
 * meter between the bias block and the array's cascode gates
 Vmeter vcasc  vcasc_a 0
-Xarr   gate vcasc_a sd rd led1 led2 vdd 0 valsink_array
+Xarr   gate vcasc_a sd rd led1 led2 vdd 0 array_lumped
 * Extracted wiring inside the array, and the route to it. Both sit on the
 * bias side of the meter, so that it reads the charge of the cascode gates.
 XCwarr vcasc   0     cparasitic c=6.4p
