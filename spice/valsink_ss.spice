@@ -11,9 +11,9 @@ XNT    tail   ibias  vss    vss  sg13_hv_nmos w=1u   l=20u  ng=1
 XNI1   ra     ibias  vss    vss  sg13_hv_nmos w=1u   l=10u  ng=1
 XNPB   pbias  ibias  vss    vss  sg13_hv_nmos w=1u   l=20u  ng=1
 XNS2   det    ibias  vss    vss  sg13_hv_nmos w=1u   l=40u  ng=1
-* ramp slope and ramp end, about 20 nA and 50 nA
+* ramp slope and ramp end, about 20 nA and 0.1 uA
 XNC    rc     ibias  vss    vss  sg13_hv_nmos w=0.5u l=200u ng=1
-XNOF   ry     ibias  vss    vss  sg13_hv_nmos w=0.5u l=80u  ng=1
+XNOF   ry     ibias  vss    vss  sg13_hv_nmos w=0.5u l=40u  ng=1
 
 * PMOS reference, unit 2u/10u carries a quarter of it
 XPB    pbias  pbias  vdd    vdd  sg13_hv_pmos w=4u   l=10u  ng=2
@@ -104,13 +104,13 @@ XIu_n  run    run_b  vss    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 * ============================================================================
 * While held, S1 makes XMV a diode and the stack XMV, XDB carries I_max
 * (1.4 uA), so rc rests at the stack's voltage for that current. Once
-* released, rc falls at I_c / C (20 nA, 6.5 pF) and the stack current falls
+* released, rc falls at I_c / C (20 nA, 6.8 pF) and the stack current falls
 * nearly exponentially through moderate inversion. When it drops below
-* XNOF's 50 nA, ry falls to VSS and the ramp device is off.
+* XNOF's 0.1 uA, ry falls to VSS and the ramp device is off.
 XPM    dv     pbias  vdd    vdd  sg13_hv_pmos w=12u  l=10u  ng=6
 XS1n   dv     hold   rc     vss  sg13_hv_nmos w=1u   l=0.45u ng=1
 XS1p   dv     en_ok  rc     vdd  sg13_hv_pmos w=1u   l=0.4u ng=1
-XCR    rc     vss                cap_cmim     w=66u  l=66u
+XCR    rc     vss                cap_cmim     w=67.5u l=67.5u
 
 * wide XMV stays near weak inversion, so the stack law is closer to
 * exponential
