@@ -8,8 +8,10 @@
 * ============================================================================
 * IBIAS diode, two 5 uA units of the amplifier's sinks
 XMNB   ibias  ibias  vss    vss  sg13_hv_nmos w=4u   l=4u   ng=2
-* the resistor lets the enable switch hold nbias low while IBIAS still flows
-XRNB   ibias  nbias  vss         rppd         w=0.5u l=38u  b=0
+* XMNG opens the path to nbias while EN is low, so the enable switch holds
+* nbias low and the IBIAS diode keeps its bias for the soft-start block
+XMNG   ibias  en     nbg    vss  sg13_hv_nmos w=2u   l=0.5u ng=1
+XRNB   nbg    nbias  vss         rppd         w=0.5u l=38u  b=0
 XCNB   nbias  vss                cap_cmim     w=25u  l=25u
 XMNS   nbias  en_b   vss    vss  sg13_hv_nmos w=2u   l=0.5u ng=1
 
