@@ -48,15 +48,20 @@ XIa_n  clear  det    vss    vss  sg13_hv_nmos w=0.5u l=2u   ng=1
 * ============================================================================
 * Delay
 * ============================================================================
-* about 0.12 uA into 1.9 pF, 20 us to the inverter threshold
-XPD    dly    pbias  vdd    vdd  sg13_hv_pmos w=2u   l=20u  ng=1
-XCD    dly    vss                cap_cmim     w=36u  l=36u
-XND    dly    clear  vss    vss  sg13_hv_nmos w=2u   l=0.45u ng=1
+* dly hangs from VDD by its capacitor, so it starts at VDD when VDD steps
+* up, and falls at about 0.1 uA once the detector sees VDD above its
+* threshold, so ready rises some 20 us later. Nothing pulls dly up at DC.
+* A precharge switch made every operating point fail to converge, because
+* as the gmin steps fell it turned on for a while and flipped the whole
+* loop off and on again.
+XIb_p  clear_b clear  vdd    vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1
+XIb_n  clear_b clear  vss    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
+XCD    vdd    dly                cap_cmim     w=27u  l=27u
+XNDW   dly    clear_b dsink  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
+XNDS   dsink  ibias  vss    vss  sg13_hv_nmos w=0.5u l=40u  ng=1
 
-XId_p  dly_b  dly    vdd    vdd  sg13_hv_pmos w=0.5u l=2u   ng=1
-XId_n  dly_b  dly    vss    vss  sg13_hv_nmos w=0.5u l=2u   ng=1
-XIr_p  ready  dly_b  vdd    vdd  sg13_hv_pmos w=1u   l=0.4u ng=1
-XIr_n  ready  dly_b  vss    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
+XId_p  ready  dly    vdd    vdd  sg13_hv_pmos w=0.5u l=2u   ng=1
+XId_n  ready  dly    vss    vss  sg13_hv_nmos w=0.5u l=2u   ng=1
 
 * ============================================================================
 * Gated enable

@@ -111,11 +111,11 @@ let vref_tap = v(tap) - v(vdd) + 0.6
 meas tran t_th when vref_tap = 0 rise = 1 td = 6u
 meas tran t_gate when v(gate) = 0.3 rise = 1 td = 6u
 
-* largest fall below the running maximum, from 1% of final to the end,
-* which leaves out the cascodes' displacement current at the EN edge
-let start = 0.01 * final_ma
-meas tran t01 when iled = start rise = 1
-let after = time ge t01
+* Largest fall below the running maximum, from the gate's rise to the end.
+* It leaves out the cascodes' displacement current at the EN edge, a spike
+* of about 4% of final for 0.1 us while vcasc leaves VDD, 30 us before the
+* ramp.
+let after = time ge t_gate
 let top = 0
 let fall = 0
 let k = 0
