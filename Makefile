@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------------
-# Makefile    Valsink build, typical function run and checks
+# Makefile    Valsink build, typical runs and checks
 # ----------------------------------------------------------------------------
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all func unit layout test crossings unit-sigma clean
+.PHONY: all op func unit layout test crossings unit-sigma clean
 
-all: func
+all: op
 
 include flow/tmc.mk
 include flow/layout.mk
@@ -15,10 +15,27 @@ include flow/model.mk
 include flow/plots.mk
 
 # ============================================================================
-# Typical function run
+# Typical runs
 # ============================================================================
-func: tmc
-	$(SIGNOFF) sim signoff/valsink.toml func --corner tt | grep -E 'iled_ma|disturb_pct|match_pct'
+# signoff's whole output is kept in build/logs/, because it prints its reason
+# for a failure there, and only the tail is shown when the run fails. Both
+# channel currents come from the tt run's own log.
+define typical_run
+	@mkdir -p build/logs
+	@echo "$(SIGNOFF) sim signoff/valsink.toml $(1) --corner tt > build/logs/$(1)_tt.log"
+	@$(SIGNOFF) sim signoff/valsink.toml $(1) --corner tt > build/logs/$(1)_tt.log 2>&1 || \
+	    { tail -40 build/logs/$(1)_tt.log; echo "make: signoff sim $(1) failed, see build/logs/$(1)_tt.log"; exit 1; }
+	@grep -E '^$(1) tt' build/logs/$(1)_tt.log
+	@awk '/^iled_ma = / { count++; printf "LED%d current %s mA\n", count, $$3 } \
+	      END { if (count != 2) { print "make: the run printed " count + 0 " channel currents, not 2"; exit 1 } }' \
+	    build/signoff/valsink.sim.$(1)/spec/$(1)/tt/run.log
+endef
+
+op: tmc layout
+	$(call typical_run,op)
+
+func: tmc layout
+	$(call typical_run,func)
 
 # ============================================================================
 # Checks

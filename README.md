@@ -131,7 +131,8 @@ The tools are ngspice 45, Yosys (with its built-in read_slang), Icarus Verilog, 
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the controller and runs the function bench at tt, printing both channel currents |
+| `make` | synthesises the controller, draws the mirror array and runs the whole-circuit op bench at tt (`signoff sim signoff/valsink.toml op --corner tt`, about 5 minutes, most of it the array's extraction), keeping signoff's output in build/logs/op_tt.log and printing both channel currents, or the log's tail and a non-zero exit on failure |
+| `make func` | the same for the function bench at tt, with the controller's cells in the transient (log in build/logs/func_tt.log) |
 | `make layout` | draws the mirror array in Magic and writes build/layout/ (GDS, .mag and the geometry record) |
 | `make crossings` | runs each block's shortest bench and the whole-circuit op, dc_led, dc_vdd and stb at the four crossings, outside CI |
 | `make unit-sigma` | runs bench/unit_sigma.py on the schematic and the extracted array alone, 300 fixed seeds each, outside CI |
