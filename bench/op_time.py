@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# op_time.py    op bench time, extracted array against schematic
+# op_time.py    op bench cost, extracted array against schematic
 # ----------------------------------------------------------------------------
 import math
 import os
@@ -35,15 +35,21 @@ def replace_subckt(netlist, cell, replacement):
 
 
 def op_deck(bench_text, bench_folder, header_path, netlist_path):
-    """The op bench with its includes made absolute, on the given netlists."""
+    """The op bench on the given netlists, with its includes made absolute and
+    the iteration count printed at the end of its control section."""
     lines = bench_text.splitlines()
     if not lines:
         raise TimeError("the op bench is empty")
+    ends = [index for index, line in enumerate(lines) if re.match(r"(?i)^\s*\.endc\b", line)]
+    if len(ends) != 1:
+        raise TimeError(f"the op bench holds {len(ends)} control sections, not one")
     deck = [lines[0], f".include {header_path}", f".include {netlist_path}"]
-    for line in lines[1:]:
+    for index, line in enumerate(lines[1:], start=1):
         match = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
         if match and not os.path.isabs(match.group(1)):
             line = f".include {os.path.normpath(os.path.join(bench_folder, match.group(1)))}"
+        if index == ends[0]:
+            deck.append("rusage totiter")
         deck.append(line)
     return "\n".join(deck) + "\n"
 
@@ -62,32 +68,25 @@ def channel_currents(output):
     return currents
 
 
-# Runs in the order A B B A B A A B, so that a load that rises or falls on
-# the machine during the bench weighs on both netlists alike; each netlist's
-# time is the least of its four runs, which drops runs slowed by a burst of
-# load. Single runs of one netlist were seen to differ by up to 15%.
-ORDER = ("schematic", "extracted", "extracted", "schematic",
-         "extracted", "schematic", "schematic", "extracted")
-
-
-def least_times(times):
-    """{name: least CPU seconds} from [(name, seconds), ...]; each name twice or more."""
-    least = {}
-    counts = {}
-    for name, seconds in times:
-        if not (isinstance(seconds, (int, float)) and math.isfinite(seconds)) or seconds <= 0:
-            raise TimeError(f"run time of {name} is not a positive number: {seconds}")
-        counts[name] = counts.get(name, 0) + 1
-        least[name] = min(seconds, least.get(name, seconds))
-    for name in ("schematic", "extracted"):
-        if counts.get(name, 0) < 2:
-            raise TimeError(f"{name} ran {counts.get(name, 0)} times, not at least 2")
-    return least
+def iterations(output):
+    """Newton iterations of every analysis in the run, from ngspice's last
+    'Total iterations' line (the count adds up over the analyses)."""
+    values = re.findall(r"(?m)^Total iterations = (.*)$", output)
+    if not values:
+        raise TimeError("the op run printed no iteration count")
+    if not re.fullmatch(r"\s*\d+\s*", values[-1]):
+        raise TimeError(f"the iteration count is not a whole number: {values[-1]!r}")
+    count = int(values[-1])
+    if count <= 0:
+        raise TimeError(f"the iteration count is not positive: {count}")
+    return count
 
 
 def ratio(extracted, schematic):
-    if schematic <= 0 or extracted <= 0:
-        raise TimeError(f"times must be positive: {extracted} s, {schematic} s")
+    """extracted over schematic, for two positive finite figures."""
+    for value in (extracted, schematic):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)) or value <= 0:
+            raise TimeError(f"figures must be positive numbers: {extracted}, {schematic}")
     return extracted / schematic
 
 
@@ -136,27 +135,31 @@ def main():
         bench_folder = os.path.join(ROOT, "bench")
         paths = {"schematic": schematic_path, "extracted": netlist_path}
         currents = {}
-        times = []
-        for index, name in enumerate(ORDER):
-            output, seconds = timed_run(folder, f"op_{name}_{index}",
-                                        op_deck(bench_text, bench_folder, header_path, paths[name]))
+        counts = {}
+        seconds = {}
+        for name in ("schematic", "extracted"):
+            output, seconds[name] = timed_run(folder, f"op_{name}",
+                                              op_deck(bench_text, bench_folder, header_path, paths[name]))
             currents[name] = channel_currents(output)
-            times.append((name, seconds))
-            print(f"op_time.py: run {index} on the {name} array took {seconds:.2f} s of CPU",
-                  file=sys.stderr)
+            counts[name] = iterations(output)
+            print(f"op_time.py: the {name} array took {counts[name]} iterations "
+                  f"and {seconds[name]:.2f} s of CPU", file=sys.stderr)
 
         for first, second in zip(currents["schematic"], currents["extracted"]):
             if abs(first - second) > AGREE_PCT / 100 * abs(first):
                 raise TimeError(f"the two netlists disagree on channel current: {first} and {second} mA")
-        least = least_times(times)
-        value = ratio(least["extracted"], least["schematic"])
+        value = ratio(counts["extracted"], counts["schematic"])
+        cpu_value = ratio(seconds["extracted"], seconds["schematic"])
     except (OSError, TimeError) as error:
         print(f"op_time.py: {error}", file=sys.stderr)
         return 1
 
-    print(f"schematic_s = {least['schematic']:.2f}")
-    print(f"extracted_s = {least['extracted']:.2f}")
+    print(f"schematic_iterations = {counts['schematic']}")
+    print(f"extracted_iterations = {counts['extracted']}")
     print(f"ratio = {value:.3f}")
+    print(f"schematic_s = {seconds['schematic']:.2f}")
+    print(f"extracted_s = {seconds['extracted']:.2f}")
+    print(f"cpu_ratio = {cpu_value:.3f}")
     return 0
 
 

@@ -43,20 +43,40 @@ class Netlist(unittest.TestCase):
             op_time.replace_subckt(netlist(), "valsink_array", "* nothing\n")
 
 
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
 class Deck(unittest.TestCase):
 
+    BENCH = ("op: title\n.include fixture.spice\n.include ../spice/valsink.spice\n"
+             ".control\nop\necho \"iled_ma = 1\"\n.endc\n.end\n")
+
     def test_includes_made_absolute(self):
-        bench = "op: title\n.include fixture.spice\n.include ../spice/valsink.spice\n.end\n"
-        deck = op_time.op_deck(bench, "/project/bench", "/run/header.spice", "/run/cells.spice")
+        deck = op_time.op_deck(self.BENCH, "/project/bench", "/run/header.spice", "/run/cells.spice")
         lines = deck.splitlines()
         self.assertEqual(lines[0], "op: title")
         self.assertEqual(lines[1:3], [".include /run/header.spice", ".include /run/cells.spice"])
         self.assertIn(".include /project/bench/fixture.spice", lines)
         self.assertIn(".include /project/spice/valsink.spice", lines)
 
+    def test_count_printed_last_in_control(self):
+        lines = op_time.op_deck(self.BENCH, "/b", "h", "n").splitlines()
+        self.assertEqual(lines[lines.index(".endc") - 1], "rusage totiter")
+        self.assertEqual(lines.count("rusage totiter"), 1)
+
     def test_empty_bench_fails(self):
         with self.assertRaises(op_time.TimeError):
             op_time.op_deck("", "/project/bench", "h", "n")
+
+    def test_bench_without_control_fails(self):
+        with self.assertRaises(op_time.TimeError):
+            op_time.op_deck("op: title\n.end\n", "/b", "h", "n")
+
+    def test_two_control_sections_fail(self):
+        with self.assertRaises(op_time.TimeError):
+            op_time.op_deck(self.BENCH.replace(".end\n", ".control\n.endc\n.end\n"), "/b", "h", "n")
 
 
 class Figures(unittest.TestCase):
@@ -77,38 +97,38 @@ class Figures(unittest.TestCase):
         with self.assertRaises(op_time.TimeError):
             op_time.channel_currents("iled_ma = nan\niled_ma = 24.0\n")
 
+    def test_iterations_from_log(self):
+        self.assertEqual(op_time.iterations(case("op_time_run.log")), 3078)
+
+    def test_iterations_last_count(self):
+        # the count adds up over the analyses, so the last line holds them all
+        self.assertEqual(op_time.iterations("Total iterations = 25\nTotal iterations = 60\n"), 60)
+
+    def test_iterations_missing_fails(self):
+        with self.assertRaises(op_time.TimeError):
+            op_time.iterations("iled_ma = 24.0\niled_ma = 24.0\n")
+
+    def test_iterations_garbled_fails(self):
+        with self.assertRaises(op_time.TimeError):
+            op_time.iterations(case("op_time_garbled.log"))
+
+    def test_iterations_zero_fails(self):
+        with self.assertRaises(op_time.TimeError):
+            op_time.iterations("Total iterations = 0\n")
+
     def test_ratio_order(self):
-        self.assertAlmostEqual(op_time.ratio(39.0, 26.0), 1.5)
-        self.assertAlmostEqual(op_time.ratio(26.0, 39.0), 2.0 / 3.0)
+        self.assertAlmostEqual(op_time.ratio(39, 26), 1.5)
+        self.assertAlmostEqual(op_time.ratio(26, 39), 2.0 / 3.0)
 
-    def test_least_times_both_orders(self):
-        first = op_time.least_times([("schematic", 30.0), ("extracted", 50.0),
-                                     ("extracted", 40.0), ("schematic", 35.0)])
-        second = op_time.least_times([("schematic", 35.0), ("extracted", 40.0),
-                                      ("extracted", 50.0), ("schematic", 30.0)])
-        self.assertEqual(first, {"schematic": 30.0, "extracted": 40.0})
-        self.assertEqual(second, first)
+    def test_ratio_of_counts_from_logs(self):
+        schematic = op_time.iterations(case("op_time_run.log"))
+        extracted = op_time.iterations(case("op_time_run.log").replace("= 3078", "= 4617"))
+        self.assertAlmostEqual(op_time.ratio(extracted, schematic), 1.5)
 
-    def test_least_times_one_run_fails(self):
-        with self.assertRaises(op_time.TimeError):
-            op_time.least_times([("schematic", 30.0), ("extracted", 40.0), ("schematic", 31.0)])
-
-    def test_least_times_garbled_fails(self):
-        with self.assertRaises(op_time.TimeError):
-            op_time.least_times([("schematic", 30.0), ("extracted", float("nan")),
-                                 ("extracted", 40.0), ("schematic", 31.0)])
-        with self.assertRaises(op_time.TimeError):
-            op_time.least_times([("schematic", 30.0), ("extracted", 0.0),
-                                 ("extracted", 40.0), ("schematic", 31.0)])
-
-    def test_order_is_balanced(self):
-        # each netlist runs four times, and as often in each half
-        order = op_time.ORDER
-        self.assertEqual(order.count("schematic"), 4)
-        self.assertEqual(order.count("extracted"), 4)
-        self.assertEqual(order[:4].count("schematic"), 2)
-        positions = [index for index, name in enumerate(order) if name == "schematic"]
-        self.assertEqual(sum(positions), sum(range(len(order))) / 2)
+    def test_ratio_garbled_fails(self):
+        for pair in ((float("nan"), 26.0), (39.0, float("inf")), (-39.0, 26.0), ("39", 26.0)):
+            with self.assertRaises(op_time.TimeError):
+                op_time.ratio(*pair)
 
     def test_ratio_of_nothing_fails(self):
         with self.assertRaises(op_time.TimeError):
