@@ -10,9 +10,9 @@
 XMT    tail   nbias  tsw    vss  sg13_hv_nmos w=2u   l=4u   ng=1
 XMTE   tsw    en     vss    vss  sg13_hv_nmos w=2u   l=0.5u ng=1
 
-* PMOS reference, 10 uA
-XMNP   pbias  nbias  vss    vss  sg13_hv_nmos w=4u   l=4u   ng=2
-XMPD   pbias  pbias  vdd    vdd  sg13_hv_pmos w=8u   l=2u   ng=2
+* clamp reference, 40 uA, four units of the IBIAS diode
+XMNP   pbias  nbias  vss    vss  sg13_hv_nmos w=16u  l=4u   ng=8
+XMPD   pbias  pbias  vdd    vdd  sg13_hv_pmos w=64u  l=4u   ng=8
 
 * ============================================================================
 * Input stage
@@ -40,13 +40,16 @@ XCC    cz     gate               cap_cmim     w=90u  l=90u
 * Gate clamp
 * ============================================================================
 * XML sits in triode while the loop regulates. It saturates, and drv rises
-* to VDD, once the gate reaches the Vgs at which the one-finger replica XMRD
-* would carry its 40 uA, so a channel holds about 0.8 mA per unit at most.
-XMPR   vlim   pbias  vdd    vdd  sg13_hv_pmos w=32u  l=2u   ng=8
-XMLD   vlim   vlim   rep    vss  sg13_hv_nmos w=8u   l=2u   ng=2
-XMRD   rep    rep    vss    vss  sg13_hv_nmos w=10u  l=1u   ng=1
+* to VDD, once the gate reaches the Vgs at which the replica XMRD carries
+* its 40 uA, so a channel holds about 34 mA at most. The clamped current
+* follows that 40 uA one for one, so the reference mirror (XMNP, XMPD,
+* XMPR) is sized for matching as well as the three clamp devices.
+XMPR   vlim   pbias  vdd    vdd  sg13_hv_pmos w=64u  l=4u   ng=8
+XMLD   vlim   vlim   rep    vss  sg13_hv_nmos w=24u  l=6u   ng=4
+* W/L sets the clamp level, L = 4u for area; 1u wide changes it by 3%
+XMRD   rep    rep    vss    vss  sg13_hv_nmos w=35u  l=4u   ng=4
 * 2.5 times XMLD for the 100 uA of XM7
-XML    drv    vlim   gate   vss  sg13_hv_nmos w=20u  l=2u   ng=5
+XML    drv    vlim   gate   vss  sg13_hv_nmos w=60u  l=6u   ng=10
 
 * ============================================================================
 * Enable
