@@ -13,8 +13,10 @@ XMn_det   sense vddd  vss vss sg13_hv_nmos w=2u   l=1u   ng=1
 XMn_hys   sense vddd  hys vss sg13_hv_nmos w=2u   l=1u   ng=1
 XMn_hen   hys   clr_b vss vss sg13_hv_nmos w=2u   l=1u   ng=1
 * 150 fF slows the snap of the hysteresis loop to volts per microsecond
-* against the 1 uA load, and filters fast VDDD glitches
-XCsense   sense vss            cap_cmim     w=10u  l=10u
+* against the 1 uA load, and filters fast VDDD glitches. It is tied to VDD,
+* not VSS, so the sense node follows a fast VDD ramp at once, where the
+* 1 uA load alone would leave the shifters uncleared for about 0.6 us.
+XCsense   sense vdd            cap_cmim     w=10u  l=10u
 
 * ============================================================================
 * Output inverters

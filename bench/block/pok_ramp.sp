@@ -3,6 +3,7 @@ pok_ramp: supervisor thresholds on a slow VDDD ramp
 * pok_ramp.sp    Supervisor thresholds, hysteresis and supply current
 * ----------------------------------------------------------------------------
 .include ../../spice/valsink_pok.spice
+.include ../../spice/valsink_ls.spice
 
 * ============================================================================
 * Supplies
@@ -23,9 +24,40 @@ Xw_clr   clr   0 cparasitic c=100f
 Xw_clr_b clr_b 0 cparasitic c=20f
 
 * ============================================================================
+* Fast VDD ramp, VDDD absent
+* ============================================================================
+* A second supervisor sees VDD rise over 1 us with VDDD held at 0, and one
+* shifter with its input low shows what the clear does to a latch.
+Vdd_fast  vdd_fast_src 0 PWL(0 0  1u 0  2u {vdd})
+Rdd_fast  vdd_fast_src vdd_fast 10
+Rddd_fast vddd_fast 0 10
+Xpok_fast vddd_fast clr_fast clr_b_fast vdd_fast 0 valsink_pok
+Xls_fast  vddd_fast out_fast out_b_fast clr_fast vddd_fast vdd_fast 0 valsink_ls
+Xw_clr_fast   clr_fast   0 cparasitic c=100f
+Xw_clr_b_fast clr_b_fast 0 cparasitic c=20f
+Xw_out_fast   out_fast   0 cparasitic c=300f
+Xw_out_b_fast out_b_fast 0 cparasitic c=300f
+
+* ============================================================================
 * Run and measure
 * ============================================================================
 .control
+* fast ramp first: from VDD = 1 V on, clr must stay above half of VDD
+save vdd_fast clr_fast out_fast
+tran 1n 6u
+let above   = v(vdd_fast) gt 1.0
+let late    = above * (v(clr_fast) lt v(vdd_fast) / 2)
+let spans   = time[1, length(time) - 1] - time[0, length(time) - 2]
+let late_spans = late[1, length(late) - 1] * spans
+let ramp_clr_late_ns = 1e9 * mean(late_spans) * length(late_spans)
+let ramp_out_ratio   = vecmax(v(out_fast) / (v(vdd_fast) + 0.1))
+meas tran t_vdd_1v when v(vdd_fast)=1.0 rise=1
+meas tran ramp_clr_1v_v find v(clr_fast) at=t_vdd_1v
+meas tran ramp_clr_end_v find v(clr_fast) at=5.9u
+echo "ramp_clr_late_ns = $&ramp_clr_late_ns"
+echo "ramp_out_ratio = $&ramp_out_ratio"
+
+* slow VDDD ramp up and down
 save vdd vddd clr clr_b vdd_src#branch
 tran 100n 600u 0 1u
 
