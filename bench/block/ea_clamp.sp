@@ -2,6 +2,7 @@ ea_clamp: channel current with VREF at 0 V and open, and regulation at code 31
 .include ../../spice/valsink_ea.spice
 .include ../../spice/valsink_bias.spice
 .include ../../spice/valsink_array.spice
+.include ../../spice/valsink_ls.spice
 
 .param rsrc=1k lset=92u
 
@@ -12,8 +13,12 @@ Vdd    vdd    0      {vdd}
 Vsrc   vsrc   0      {vdd-0.6}
 Rsrc   vsrc   vref   {rsrc}
 Ibias  vdd    ibias  10u
-Ven    en     0      {vdd}
-Venb   en_b   0      0
+* EN from a 1.2 V driver through 1 kOhm and the enable shifter
+Vddd   vddd   0      {vddd}
+Vclr   clr    0      0
+Ven    en_src 0      {vddd}
+Ren    en_src en_in  1k
+Xls_en en_in en en_b clr vddd vdd 0 valsink_ls
 
 * ============================================================================
 * Loop

@@ -2,6 +2,7 @@ ea_dc: amplifier, bias and array in regulation on a fixed set resistor
 .include ../../spice/valsink_ea.spice
 .include ../../spice/valsink_bias.spice
 .include ../../spice/valsink_array.spice
+.include ../../spice/valsink_ls.spice
 
 * ============================================================================
 * Supplies, one per block for its current
@@ -11,8 +12,12 @@ Vea    vdd_ea 0      {vdd}
 Vbi    vdd_bi 0      {vdd}
 Vref   vref   0      {vdd-0.6}
 Ibias  vdd_bi ibias  10u
-Ven    en     0      {vdd}
-Venb   en_b   0      0
+* EN from a 1.2 V driver through 1 kOhm and the enable shifter
+Vddd   vddd   0      {vddd}
+Vclr   clr    0      0
+Ven    en_src 0      {vddd}
+Ren    en_src en_in  1k
+Xls_en en_in en en_b clr vddd vdd 0 valsink_ls
 
 * ============================================================================
 * Loop

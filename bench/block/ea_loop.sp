@@ -2,6 +2,7 @@ ea_loop: loop gain broken at the gate by a Tian probe, LED pins at 0.7 V and 3.6
 .include ../../spice/valsink_ea.spice
 .include ../../spice/valsink_bias.spice
 .include ../../spice/valsink_array.spice
+.include ../../spice/valsink_ls.spice
 
 * ============================================================================
 * Supplies and inputs
@@ -9,8 +10,12 @@ ea_loop: loop gain broken at the gate by a Tian probe, LED pins at 0.7 V and 3.6
 Vdd    vdd    0      {vdd}
 Vref   vref   0      {vdd-0.6}
 Ibias  vdd    ibias  10u
-Ven    en     0      {vdd}
-Venb   en_b   0      0
+* EN from a 1.2 V driver through 1 kOhm and the enable shifter
+Vddd   vddd   0      {vddd}
+Vclr   clr    0      0
+Ven    en_src 0      {vddd}
+Ren    en_src en_in  1k
+Xls_en en_in en en_b clr vddd vdd 0 valsink_ls
 
 * ============================================================================
 * Loop, broken at the gate
