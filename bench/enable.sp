@@ -28,14 +28,15 @@ Ratest   atest    0 100meg
 * ============================================================================
 * Tester pins
 * ============================================================================
-* First run, SOFT low: power-up, EN low at 80 us and high at 100 us. SOFT
-* rises at 120 us, EN falls at 125 us and rises at 135 us into a ramp.
-* Second run, soft_start = 1: power-up with SOFT high.
-Ven      en_force 0 PWL(0 0 1u 0 11u {vddd} 80u {vddd} 80.01u 0 100u 0
-+                       100.01u {vddd} 125u {vddd} 125.01u 0 135u 0 135.01u {vddd})
+* First run, SOFT low: power-up, EN low at 60 us and high at 70 us. SOFT
+* rises at 85 us, EN falls at 90 us and rises at 100 us into a ramp, which
+* is followed to 10% of final. Second run, soft_start = 1: power-up with
+* SOFT high, to 10% of final.
+Ven      en_force 0 PWL(0 0 1u 0 11u {vddd} 60u {vddd} 60.01u 0 70u 0
++                       70.01u {vddd} 90u {vddd} 90.01u 0 100u 0 100.01u {vddd})
 Ren      en_force en 1k
-Vsoft    soft_force 0 PWL(0 0 1u 0 11u {vddd*soft_start} 120u {vddd*soft_start}
-+                         120.01u {vddd})
+Vsoft    soft_force 0 PWL(0 0 1u 0 11u {vddd*soft_start} 85u {vddd*soft_start}
++                         85.01u {vddd})
 Rsoft    soft_force soft 1k
 Csoft    soft     0 10p
 Vtrim4   trim4_force 0 PWL(0 0 1u 0 11u {vddd})
@@ -55,7 +56,7 @@ op
 let supply = v(forward) + 3.6
 alterparam led_supply = $&supply
 reset
-tran 20n 190u 0 200n
+tran 20n 155u 0 200n
 
 * largest voltage across any device of one channel unit
 let stack_max = 0
@@ -88,7 +89,7 @@ wrdata enable_gate.txt gate
 * power-up with SOFT high
 alterparam soft_start = 1
 reset
-tran 20n 110u 0 200n
+tran 20n 95u 0 200n
 let en = v(en)
 let en_ok = v(xdut.xcore.en_ok)
 let i1 = -i(vsupply1)

@@ -135,6 +135,29 @@ def read_figures(output, names, where):
     return found
 
 
+def read_block_figures(output, names, where):
+    """{name: value} from a block bench, which prints a figure by echo as
+    'name = number', by meas as 'name    =  number', or both; every print of
+    a name must agree."""
+    found = {}
+    for name, text in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)", output):
+        if name not in names:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise ModelError(f"{where}: {name} is not a number: {text}")
+        if not math.isfinite(value):
+            raise ModelError(f"{where}: {name} is {text}")
+        if name in found and abs(found[name] - value) > 1e-6 * max(abs(value), 1e-12):
+            raise ModelError(f"{where}: {name} printed as {found[name]} and {value}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"{where}: no figure for {', '.join(missing)}")
+    return found
+
+
 # ============================================================================
 # Decks
 # ============================================================================
@@ -545,7 +568,23 @@ PARAMETER_ORDER = (
        "gate_vt_v", "gate_k_a_per_v2", "ratio_1", "ratio_2", "ratio_replica",
        "drain_slope_low_per_v", "drain_slope_mid_per_v", "drain_slope_high_per_v",
        "drain_knee_below_vdd_v", "drain_ref_a", "drain_power_low", "drain_power_mid",
-       "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm"])
+       "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm",
+       "vdd_on_v", "vdd_off_v", "vdd_delay_us", "ramp_delay_us", "ramp_rise_us",
+       "open_threshold_v", "open_hysteresis_v", "open_delay_us", "open_release_us"])
+
+# Block benches that give the timed parameters: (deck, .param changes,
+# {model parameter: (figure, scale)}).
+MODE_BLOCKS = (
+    ("ss_vdd", {}, {"vdd_on_v": ("vdd_detector_v", 1.0),
+                    "vdd_off_v": ("vdd_detector_low_v", 1.0),
+                    "vdd_delay_us": ("vdd_detector_delay_us", 1.0)}),
+    ("ss_ramp", {"code": POINTS[0][0]}, {"ramp_delay_us": ("softstart_delay_us", 1.0),
+                                         "ramp_rise_us": ("softstart_rise_us", 1.0)}),
+    ("old_sweep", {}, {"open_threshold_v": ("open_threshold_v", 1.0),
+                       "open_hysteresis_v": ("open_hysteresis_mv", 1e-3)}),
+    ("old_delay", {}, {"open_delay_us": ("open_delay_block_us", 1.0),
+                       "open_release_us": ("open_release_block_us", 1.0)}),
+)
 
 
 def format_parameters(parameters, comments):
@@ -684,13 +723,28 @@ def main():
                                                 mux_deck(header_path, netlist_path)),
                                        names, "mux"))
 
+        # VDD detector, soft start and open-LED detectors, from their own
+        # block benches on this netlist
+        with open(netlist_path) as handle:
+            cells = defined_cells(handle.read())
+        for name, changes, wanted in MODE_BLOCKS:
+            deck_path = os.path.join(ROOT, "bench", "block", f"{name}.sp")
+            with open(deck_path) as handle:
+                text = handle.read()
+            deck = block_deck(text, os.path.dirname(deck_path), header_path, netlist_path,
+                              cells, changes)
+            figures = read_block_figures(simulate(folder, name, deck),
+                                         [figure for figure, _ in wanted.values()], name)
+            for parameter, (figure, scale) in wanted.items():
+                parameters[parameter] = figures[figure] * scale
+
         parameter_path = os.path.join(folder, "model_params.txt")
         with open(parameter_path, "w") as handle:
             handle.write(format_parameters(parameters, [
                 f"valsink model parameters at corner {corner} "
                 f"({process} devices, {vdd:g} V, {temp:g} C)",
                 "from the block runs of bench/model.py (set network at -20, 27 and 90 C,",
-                "amplifier and array at the corner temperature)",
+                "amplifier, array and the timed parts' block benches at the corner temperature)",
                 f"array run with vcasc = {array['array_vcasc_v']:.4f} V from the bias block",
                 "",
             ]))
@@ -719,7 +773,9 @@ def main():
                  "gate_vt_v", "gate_k_a_per_v2", "ratio_1", "ratio_2", "ratio_replica",
                  "drain_slope_low_per_v", "drain_slope_mid_per_v", "drain_slope_high_per_v",
                  "drain_knee_below_vdd_v", "drain_power_low", "drain_power_mid",
-                 "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm"):
+                 "mux_replica_ohm", "mux_set_ohm", "mux_gate_ohm",
+                 "vdd_on_v", "vdd_off_v", "vdd_delay_us", "ramp_delay_us", "ramp_rise_us",
+                 "open_threshold_v", "open_hysteresis_v", "open_delay_us", "open_release_us"):
         print(f"{name} = {parameters[name]:.6g}")
     print(f"vcasc_v = {amplifier['vcasc_v']:.5f}")
     print(f"array_vcasc_v = {array['array_vcasc_v']:.5f}")

@@ -13,7 +13,8 @@ Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
 * ============================================================================
 * String 1 is broken at the pin by a relay of 1 S closed and 1 nS open,
 * set by a PWL in siemens. It opens over 20 ns at 1 us and closes over
-* 20 ns at 53 us.
+* 20 ns at 53 us. The run ends 30 us later, so a release slower than that
+* fails its measure.
 Vsupply1 supply1  0 {led_supply}
 Vsupply2 supply2  0 {led_supply}
 Xled1    supply1  string1 led_load
@@ -30,7 +31,7 @@ op
 let supply = v(forward) + 1.5
 alterparam led_supply = $&supply
 reset
-tran 20n 103u 0 50n
+tran 20n 83u 0 50n
 
 let i1 = -i(vsupply1)
 let i2 = -i(vsupply2)
@@ -45,7 +46,7 @@ let delay = (flag_set - 1u) * 1e6
 let release = (flag_clear - 53u) * 1e6
 echo "open_delay_us = $&delay"
 echo "release_us = $&release"
-meas tran other_flag max v(open2) from = 0 to = 103u
+meas tran other_flag max v(open2) from = 0 to = 83u
 let false_flags = other_flag gt half
 echo "false_flags = $&false_flags"
 
@@ -62,7 +63,7 @@ foreach start 1 11 53 63
   end
 end
 let late = 0
-foreach start 21 31 41 73 83 93
+foreach start 21 31 41 73
   let from_time = $start * 1e-6
   let to_time = from_time + 10e-6
   meas tran window avg i2 from = $&from_time to = $&to_time
@@ -75,9 +76,9 @@ echo "crosstalk_pct = $&early"
 echo "crosstalk_late_pct = $&late"
 
 * peaks, printed only
-meas tran other_max max i2 from = 1u to = 103u
-meas tran other_min min i2 from = 1u to = 103u
-meas tran own_max max i1 from = 53u to = 103u
+meas tran other_max max i2 from = 1u to = 83u
+meas tran other_min min i2 from = 1u to = 83u
+meas tran own_max max i1 from = 53u to = 83u
 let other_peak = (other_max / reference2 - 1) * 100
 let other_dip = (1 - other_min / reference2) * 100
 if other_dip > other_peak

@@ -48,7 +48,7 @@ echo "$final1 $final2" > ramp_final.txt
 
 alterparam en_start = 0
 reset
-tran 20n 255u 0 200n
+tran 20n 175u 0 200n
 let en = v(en)
 let i1 = i(vmeter1)
 let i2 = i(vmeter2)

@@ -356,3 +356,139 @@ while the LED pins lie below. The model now has a slope up to the knee and
 another above it, and the slopes scale with the unit current, which the
 bench measures at 0.5 and 0.6 mA. The model bench then read 0.0020%,
 0.0044% and -0.0025% in the CI run of commit b47fbc2.
+
+23 vcasc collapse on an opening string
+======================================
+
+In the first run of the vcasc step bench, the old vcasc node (a 10 uA
+diode with 4 pF) fell by 613 mV on a 30 pC step and had not recovered 6 us
+later, and a real opening of LED1 pulled it down by 576 mV. A plain NMOS
+follower at 80 uA still fell by 76 mV, because in weak inversion its
+current grows only by e for every 36 mV of extra gate drive. The follower's
+extra current is now mirrored twelve times into vcasc. A first version of
+that boost, with a high-impedance node inside the loop, rang with an
+impedance peak 14.5 times its DC value, because the node and the array's
+load made two poles. A diode on the node leaves one pole, at vcasc, and
+the peak is 1.09 times. With the follower at L = 0.5 um, vcasc sat 19 mV
+above its reference at ff_hot, because the follower and its replica ran at
+different drain voltages. L = 1 um leaves 7.5 mV. The follower holds the
+30 pC step of the vcasc_step bench within 37 to 43 mV. A real opening,
+which draws 24 to 26.5 pC within about 30 ns, still dips vcasc by 135 to
+157 mV for about 100 ns, so the crosstalk rows on the whole circuit hold
+what it does to the other channel.
+
+The vcasc_step bench took 299 s of CPU at tt on the extracted array. It
+now carries each channel's 48 units as one kit device of summed width and
+fingers, plus the array's 6.4 pF of wiring, and gives the same dip (39.10
+against 39.17 mV) in 2.6 s.
+
+24 Comparison in a let line read as redirection
+===============================================
+
+In an ngspice control block, ``let x = a > b`` takes ``>`` as output
+redirection, so it silently wrote ``a`` to a file named ``b`` and set
+nothing. Comparisons in let lines are written with ``gt``.
+
+25 Soft start: detector and ramp
+================================
+
+During a slow VDD ramp the first VDD detector released the enable at about
+0.8 V, because its output stage was a PMOS pulled low while unbiased, which
+read as VDD above the threshold. The comparator's inputs were exchanged, so
+the output of that stage now means VDD above and starts low.
+
+The amplifier's bias block pulled the IBIAS node to 0.2 V while EN was
+low, through the resistor to nbias and the enable switch on nbias. Every
+mirror of the soft-start block was then off, and each EN edge restarted the
+20 us detector delay, so the EN-to-10% delay reached 66.6 us at ss_cold.
+An NMOS switch on EN now opens the path to nbias, so the IBIAS diode keeps
+its bias while EN is low.
+
+With a 1 um by 1 um diode below the ramp device's stack, the ratio of the
+ramp device moved by 35% between -20 and 90 C, and at ss_cold, code 31,
+the ramp current started below the threshold current. A 2 um by 2 um diode
+holds the ratio within 2%. With the stack's device in strong inversion the
+top of the ramp was slow and the delay reached 48 us, so it was widened to
+8 um and the ramp capacitor retrimmed. The ramp device's gate is now held
+at VSS by a 0.1 uA sink once the ramp has ended, which took its leakage
+from 6 to 8 nA down to 1.4 to 4 nA.
+
+26 Operating point of the whole circuit with the soft start
+===========================================================
+
+With the first soft-start block in the core, every whole-circuit operating
+point failed its gmin steps and its source steps and fell back to the
+transient operating point. Runs of the op deck by hand with parts of the
+block removed showed the cause: the delay node was charged up by a current
+source and pulled down while VDD was below the threshold, so the gmin
+steps held it low, the gated enable off and the loop dead, until a small
+gmin let the node rise and the whole loop had to turn on within one step.
+A precharge switch on the node failed the same way, because the detector's
+output stayed low through the early gmin steps. The delay capacitor now
+hangs from VDD, so the node starts at VDD when VDD steps up, and a 0.1 uA
+sink, switched on only while the detector sees VDD above its threshold,
+pulls it down. Nothing pulls the node up at DC, so the gmin steps find the
+enable ready from the start. A VDD dip that does not reach VSS re-arms the
+delay only in part, through the capacitor.
+
+The ramp bench read a dip of 3 to 4% at tt because its window began at 1%
+of final, which the cascodes' displacement current crosses for about 0.1 us
+at the EN edge while the vcasc follower pulls vcasc down from VDD, some
+30 us before the ramp starts. The window now begins where the gate rises
+through 0.3 V.
+
+27 Clamp mismatch
+=================
+
+The clamped current follows its 40 uA reference one for one, so the
+reference mirror mattered as much as the three small clamp devices. Over
+30 of the kit's mismatch samples the old clamp had a sigma of 2.7% and its
+largest sample, 37.4 mA, lay 6.5% above nominal at tt. Larger clamp
+devices alone barely helped. The reference is now its own 1:1 mirror of
+four IBIAS-diode units, with 256 um2 PMOS devices, and the clamp devices
+are 140, 144 and 360 um2, which gives a sigma of 1.25 to 1.6% and a largest
+sample of 36.05 mA in the ea_clamp_mc block bench. The clamp now lies at 33
+to 35 mA nominal. Most of the remaining spread comes from the IBIAS diode
+of the bias block (16 um2).
+
+28 Supervisor, shifter load and op time
+=======================================
+
+On a 1 us VDD ramp with VDDD absent, the VDDD detector's sense node charged
+only through its 1 uA load, so the shifters stayed uncleared for 584 ns
+after VDD passed 1 V. Its 150 fF capacitor now goes to VDD, so the node
+follows the ramp at once, and the pok_ramp bench holds the delay at zero.
+
+The level-shifter bench's load was taken as 0.9 pF. The kit's models give
+about 0.50 pF of gate charge for the tap tree's level-0 gates per output,
+and with a 100 fF route the bench measures 0.57 to 0.63 pF. The flip delay
+hardly depends on it.
+
+The op_time bench gated on a ratio of CPU times, which moved from 1.24 to
+1.59 between runs on one machine. It now gates on the ratio of ngspice's
+Newton iterations (rusage totiter) of one operating point on each netlist,
+which repeats exactly, and prints the CPU ratio as a stretch row.
+
+29 Controller after a VDDD drop
+===============================
+
+After a VDDD drop with RST_N high the controller's flip-flops restarted in
+any state, because only RST_N reset them. A second reset input, pok, comes
+from the VDDD detector through a down shifter, and the registers reset
+while either input is low. The SDC gave the inputs 2 ns edges, while the
+benches drive them from 1 kOhm into 10 pF. The kit's Liberty measures slew
+from 20 to 80%, so the SDC now gives 13.9 ns, and the flow still closes
+hold at 0.13 ns.
+
+30 Model clamp and the SOFT port
+================================
+
+The model solved its clamp by six passes of I = I_unit g(VDD - I R). Where
+the sense drain fell below the pin range the pass swung by more than its
+error, so six passes and seven gave different answers. The clamp is now
+solved by halving on a residual that rises with the current, which is
+exact to the last digit whatever the pass count. A unit test with uneven
+parameters puts the drain there.
+
+The model's new input was first named ``soft``, which is a SystemVerilog
+keyword, and Icarus stopped at the port list. It is ``soft_start``.
