@@ -15,7 +15,7 @@ MODEL = os.path.join(ROOT, "model", "valsink_model.sv")
 PARAMS = os.path.join(ROOT, "model", "params", "tt.txt")
 RTL = os.path.join(ROOT, "rtl", "valsink_tmc.sv")
 GATES = os.path.join(ROOT, "build", "tmc", "valsink_tmc.v")
-CHECKS = 64
+CHECKS = 74
 
 
 class BenchError(Exception):

@@ -12,6 +12,9 @@ import subprocess
 import sys
 import time
 
+import tmc_bench
+import tmc_reset
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "flow", "orfs", "config.mk")
 PLATFORM = "ihp-sg13g2"
@@ -145,12 +148,30 @@ def figures(work):
     }
 
 
+def routed_checks(work, params):
+    """Bench failures and unknown reset samples of the routed netlist.
+
+    The flow's final Verilog runs with the kit's cell models, in the same
+    bench and reset test as make tmc's netlist.
+    """
+    netlist = os.path.join(work, "results", PLATFORM, DESIGN, VARIANT, "6_final.v")
+    folder = os.path.join(work, "sim")
+    try:
+        failed, messages = tmc_bench.run(netlist, params, folder, "bench_routed", gates=True)
+        unknown = tmc_reset.run(netlist, folder, "reset_routed", gates=True)
+    except (tmc_bench.BenchError, tmc_reset.ResetError) as error:
+        raise FlowError(f"routed netlist: {error}")
+    return failed, messages, unknown
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="valsink_tmc through ORFS")
     parser.add_argument("--work", help="folder of the run (default: $SIGNOFF_DIR/orfs "
                                        "or build/tmc/orfs)")
     parser.add_argument("--reports-only", action="store_true",
                         help="read the figures of a finished run in --work")
+    parser.add_argument("--params", default=tmc_bench.PARAMS,
+                        help="model parameter file for the routed bench")
     args = parser.parse_args(argv)
 
     work = args.work
@@ -163,6 +184,7 @@ def main(argv=None):
         if not args.reports_only:
             wall, cpu = run_flow(work)
         values = figures(work)
+        failed, messages, unknown = routed_checks(work, args.params)
     except FlowError as error:
         print(f"tmc_flow.py: {error}", file=sys.stderr)
         return 1
@@ -170,9 +192,20 @@ def main(argv=None):
     print(f"setup_slack_ns = {values['setup_slack_ns']:.3f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.3f}")
     print(f"route_violations = {values['route_violations']}")
+    print(f"routed_failures = {failed}")
+    print(f"routed_unknown_outputs = {len(unknown)}")
     if not args.reports_only:
         print(f"wall_s = {wall:.1f}")
         print(f"cpu_s = {cpu:.1f}")
+
+    for message in messages:
+        print(f"tmc_flow.py: routed bench: {message}", file=sys.stderr)
+    if unknown:
+        print(f"tmc_flow.py: routed reset test: unknown {', '.join(unknown)}", file=sys.stderr)
+    if failed or unknown:
+        print(f"tmc_flow.py: the routed netlist fails {failed} bench checks and leaves "
+              f"{len(unknown)} outputs unknown", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -14,6 +14,9 @@ TESTBENCH = os.path.join(ROOT, "bench", "tmc", "reset_test.sv")
 GATES = os.path.join(ROOT, "build", "tmc", "valsink_tmc.v")
 RTL = os.path.join(ROOT, "rtl", "valsink_tmc.sv")
 OUTPUTS = ("sel_rep", "sel_set", "sel_gate")
+SOURCES = ("rst_n", "pok")
+STEPS = ("reset", "edge1", "edge2", "edge3", "edge4")
+SAMPLES = [(source, step, name) for source in SOURCES for step in STEPS for name in OUTPUTS]
 
 
 class ResetError(Exception):
@@ -25,17 +28,24 @@ class ResetError(Exception):
 # ============================================================================
 
 def unknown_outputs(output):
-    """Outputs that the reset test found X or Z, from its printed lines."""
+    """Samples that the reset test found X or Z, as 'source step output'.
+
+    Each reset input (rst_n, pok) clears its own copy of the controller, and
+    every output is printed after reset and after each of four TCK edges.
+    """
     lines = [line for line in output.splitlines() if line.startswith("reset_test:")]
     values = {}
     done = None
     for line in lines:
-        match = re.fullmatch(r"reset_test: output (\w+) ([01xXzZ])\s*", line)
+        match = re.fullmatch(r"reset_test: output (\w+) (\w+) (\w+) ([01xXzZ])\s*", line)
         if match:
-            name, value = match.groups()
-            if name in values:
-                raise ResetError(f"output {name} is printed twice")
-            values[name] = value.lower()
+            source, step, name, value = match.groups()
+            key = (source, step, name)
+            if key not in SAMPLES:
+                raise ResetError(f"unexpected sample: {line}")
+            if key in values:
+                raise ResetError(f"{source} {step} {name} is printed twice")
+            values[key] = value.lower()
             continue
         match = re.fullmatch(r"reset_test: done (\d+)\s*", line)
         if match:
@@ -48,10 +58,11 @@ def unknown_outputs(output):
 
     if done is None:
         raise ResetError("the test ended before its last line")
-    if sorted(values) != sorted(OUTPUTS) or done != len(OUTPUTS):
-        raise ResetError(f"the test printed outputs {sorted(values)} and counted {done}, "
-                         f"not {list(OUTPUTS)}")
-    return [name for name in OUTPUTS if values[name] in ("x", "z")]
+    missing = [" ".join(key) for key in SAMPLES if key not in values]
+    if missing or done != len(SAMPLES):
+        raise ResetError(f"the test printed {len(values)} samples and counted {done}, "
+                         f"not {len(SAMPLES)}" + (f"; missing {missing[0]}" if missing else ""))
+    return [" ".join(key) for key in SAMPLES if values[key] in ("x", "z")]
 
 
 # ============================================================================
@@ -93,7 +104,7 @@ def main(argv=None):
 
     for name, design, unknown in results:
         listed = ", ".join(unknown) if unknown else "none"
-        print(f"tmc_reset.py: {os.path.relpath(design, ROOT)}: unknown after reset: {listed}",
+        print(f"tmc_reset.py: {os.path.relpath(design, ROOT)}: unknown: {listed}",
               file=sys.stderr)
         print(f"unknown_outputs = {len(unknown)}")
     return 0

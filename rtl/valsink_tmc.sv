@@ -6,6 +6,7 @@ module valsink_tmc (
     input  logic tck,
     input  logic tdi,
     input  logic rst_n,
+    input  logic pok,
     output logic sel_rep,
     output logic sel_set,
     output logic sel_gate
@@ -27,6 +28,7 @@ module valsink_tmc (
     logic [7:0] shift;
     logic [7:0] shift_next;
     logic [7:0] shifted;
+    logic       reset_n;
 
     // ========================================================================
     // Next state
@@ -61,8 +63,12 @@ module valsink_tmc (
     // ========================================================================
     // Registers
     // ========================================================================
-    always_ff @(posedge tck or negedge rst_n) begin
-        if (!rst_n) begin
+    // pok comes from the VDDD detector through a down shifter. It clears the
+    // registers after a VDDD drop that the chip's RST_N does not see.
+    assign reset_n = rst_n & pok;
+
+    always_ff @(posedge tck or negedge reset_n) begin
+        if (!reset_n) begin
             state    <= LOCKED;
             shift    <= 8'h00;
             sel_rep  <= 1'b0;

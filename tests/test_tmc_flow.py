@@ -2,6 +2,7 @@
 # test_tmc_flow.py    unit tests of the controller flow's report reader
 # ----------------------------------------------------------------------------
 import os
+import shutil
 import sys
 import tempfile
 import unittest
@@ -10,6 +11,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import tmc_flow  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARAMS = os.path.join(CASES, "tmc_params.txt")
 
 
 def case(name):
@@ -107,6 +110,36 @@ class Reports(unittest.TestCase):
     def test_reports_only_without_run_exits_non_zero(self):
         with tempfile.TemporaryDirectory() as folder:
             self.assertNotEqual(tmc_flow.main(["--work", folder, "--reports-only"]), 0)
+
+
+# ============================================================================
+# Routed netlist in the bench and the reset test
+# ============================================================================
+def place_netlist(work, source):
+    folder = os.path.join(work, "results", tmc_flow.PLATFORM, tmc_flow.DESIGN, tmc_flow.VARIANT)
+    os.makedirs(folder)
+    shutil.copy(source, os.path.join(folder, "6_final.v"))
+
+
+class Routed(unittest.TestCase):
+
+    def test_good_netlist_passes(self):
+        with tempfile.TemporaryDirectory() as work:
+            place_netlist(work, os.path.join(ROOT, "rtl", "valsink_tmc.sv"))
+            failed, messages, unknown = tmc_flow.routed_checks(work, PARAMS)
+        self.assertEqual((failed, messages, unknown), (0, [], []))
+
+    def test_pok_ignored_fails_both(self):
+        with tempfile.TemporaryDirectory() as work:
+            place_netlist(work, os.path.join(CASES, "tmc_pok_ignored.sv"))
+            failed, messages, unknown = tmc_flow.routed_checks(work, PARAMS)
+        self.assertGreater(failed, 0)
+        self.assertIn("pok reset sel_rep", unknown)
+
+    def test_missing_netlist_fails(self):
+        with tempfile.TemporaryDirectory() as work:
+            with self.assertRaises(tmc_flow.FlowError):
+                tmc_flow.routed_checks(work, PARAMS)
 
 
 if __name__ == "__main__":

@@ -18,12 +18,19 @@ module tmc_bench;
     localparam real        RATIO      = 48.0;
     localparam real        MATCH_PCT  = 2.0;
     localparam real        OPEN_A     = 1e-12;
+    localparam real        TAP_DROP   = 0.6;
+    localparam real        TAP_TOL    = 5e-3;
+    localparam real        GATE_MIN   = 0.6;
+    localparam real        GATE_MAX   = 1.2;
+    localparam real        ISOLATION  = 50e3;
+    localparam time        ENABLE_MAX = 1ms;
 
     typedef enum int {LOCKED, OFF, REPLICA, SET, GATE} state_t;
 
     logic tck;
     logic tdi;
     logic rst_n;
+    logic pok;
     wire  sel_rep;
     wire  sel_set;
     wire  sel_gate;
@@ -45,6 +52,7 @@ module tmc_bench;
         .tck      (tck),
         .tdi      (tdi),
         .rst_n    (rst_n),
+        .pok      (pok),
         .sel_rep  (sel_rep),
         .sel_set  (sel_set),
         .sel_gate (sel_gate)
@@ -117,7 +125,7 @@ module tmc_bench;
     // Selects that are not one-hot or all low are counted as they happen
     // and judged once at the end.
     always @(selects)
-        if ($isunknown(selects) && rst_n === 1'b1 || $countones(selects) > 1) begin
+        if ($isunknown(selects) && rst_n === 1'b1 && pok === 1'b1 || $countones(selects) > 1) begin
             onehot_violations++;
             $display("tmc_bench: selects %b at %0t", selects, $time);
         end
@@ -165,6 +173,36 @@ module tmc_bench;
         check_selects(REPLICA, {name, " steps to REPLICA"});
     endtask
 
+    // The model gives ATEST unloaded: the tap in SET, the gate in GATE, and
+    // open (0 V through 0 Ohm) in OFF and REPLICA.
+    task automatic check_atest_voltage(input state_t state);
+        string name = state_name(state);
+        case (state)
+            SET: begin
+                check(v_atest_open >= VDD - TAP_DROP - TAP_TOL && v_atest_open <= VDD - TAP_DROP + TAP_TOL
+                      && v_atest_open == model.v_tap,
+                      "ATEST at the tap in SET",
+                      $sformatf("v_atest_open %.4f V, tap %.4f V, wanted %.4f V", v_atest_open,
+                                model.v_tap, VDD - TAP_DROP));
+                check(r_atest >= ISOLATION && r_atest == model.mux_set_ohm,
+                      "ATEST through the set path in SET",
+                      $sformatf("r_atest %g Ohm, set path %g Ohm", r_atest, model.mux_set_ohm));
+            end
+            GATE: begin
+                check(v_atest_open >= GATE_MIN && v_atest_open <= GATE_MAX
+                      && v_atest_open == model.v_gate,
+                      "ATEST at the gate in GATE",
+                      $sformatf("v_atest_open %.4f V, gate %.4f V", v_atest_open, model.v_gate));
+                check(r_atest >= ISOLATION && r_atest == model.mux_gate_ohm,
+                      "ATEST through the gate path in GATE",
+                      $sformatf("r_atest %g Ohm, gate path %g Ohm", r_atest, model.mux_gate_ohm));
+            end
+            default:
+                check(v_atest_open == 0.0 && r_atest == 0.0, {"ATEST open in ", name},
+                      $sformatf("v_atest_open %g V, r_atest %g Ohm", v_atest_open, r_atest));
+        endcase
+    endtask
+
     task automatic step_to(input state_t state);
         for (int step = OFF; step < state; step++)
             clock_bit(1'b1);
@@ -180,9 +218,16 @@ module tmc_bench;
         tck   = 1'b0;
         tdi   = 1'b0;
         rst_n = 1'b0;
+        pok   = 1'b1;
         #(PERIOD);
         rst_n = 1'b1;
         #(TDI_LEAD);
+
+        // The model's channels stay off until its VDD detector has timed out.
+        for (time waited = 0; waited < ENABLE_MAX && !model.en_ok; waited += PERIOD)
+            #(PERIOD);
+        check(model.en_ok, "model enabled",
+              $sformatf("no internal enable %0t after start", $time));
 
         // reset
         check_locked("after reset");
@@ -255,12 +300,25 @@ module tmc_bench;
         #(TDI_LEAD);
         check_locked("RST_N in SET");
 
-        // ATEST outside REPLICA
+        // POK in a test state, RST_N high
+        enter_test_mode();
+        step_to(SET);
+        #(TDI_LEAD);
+        pok = 1'b0;
+        #1ns;
+        check_selects(LOCKED, "POK in SET clears the selects at once");
+        #(PERIOD);
+        pok = 1'b1;
+        #(TDI_LEAD);
+        check_locked("POK in SET");
+
+        // ATEST current outside REPLICA, voltage in every state
         enter_test_mode();
         for (int state = OFF; state <= GATE; state++) begin
             if (state != REPLICA)
                 check(i_atest == 0.0, $sformatf("no ATEST current in %s", state_name(state_t'(state))),
                       $sformatf("i_atest = %g A", i_atest));
+            check_atest_voltage(state_t'(state));
             clock_bit(1'b1);
         end
 
