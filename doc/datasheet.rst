@@ -386,6 +386,27 @@ REPLICA, SET, GATE and back to OFF, and an edge with TDI low returns to
 the locked state. The three selects are one-hot or all low, and every
 select is low while locked.
 
+The controller's registers are cleared asynchronously from two sources,
+given in the following table. Either one low holds the controller locked
+with every select low, and the first rising TCK edge after both are high
+shifts the first key bit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Reset
+     - Source
+   * - RST_N
+     - pin, from the chip's power-on reset, active low
+   * - POK
+     - internal, the VDDD detector's clear taken to VDDD level by a down
+       shifter, low while VDDD is absent
+
+POK clears the controller after a VDDD drop that the chip's power-on reset
+does not see, because the flip-flops would otherwise restart in any state
+with RST_N high.
+
 The mux connects ATEST as follows in each state.
 
 .. list-table::
@@ -446,6 +467,26 @@ that sequence.
 
 SET is read 30 us after its edge and GATE 50 us after its edge, with the
 tester's instruments as section 8.3 gives them.
+
+The controller is timed for TCK at 10 MHz, ten times the tester's rate,
+with TDI, RST_N and POK changing half a period ahead of the rising edge, at
+the slow and fast corners of sg13g2_stdcell with a 5% derate. The input
+edges in its constraints are those of the bench drivers and of the down
+shifter, given in the following table from 20 to 80% of the swing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Input
+     - Driver
+     - Edge, 20 to 80%
+   * - TCK, TDI, RST_N
+     - 1 kOhm into 10 pF
+     - 13.9 ns
+   * - POK
+     - down shifter
+     - 2 to 20 ns
 
 8 Trim procedure
 ================
