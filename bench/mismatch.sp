@@ -7,7 +7,7 @@ mismatch: channel mismatch and replica current at ATEST, REPLICA state
 * leaves it, so that one operating point reads both channels and the
 * replica. The stepping through the controller is in the func bench.
 Xcore vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
-+     trim4 sel_rep sel_set sel_gate open1 open2 gate gate valsink_core
++     trim4 sel_rep sel_set sel_gate open1 open2 gate gate clr clr_b valsink_core
 Vsel_rep  sel_rep  0 {vddd}
 Rsel_set  sel_set  0 1k
 Rsel_gate sel_gate 0 1k

@@ -9,8 +9,9 @@ stb: loop gain broken at the gate, both channels on the LED load model
 * The core and the controller as in the top level, with the gate net opened
 * between the amplifier output (a) and the array gate (b).
 Xcore vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
-+     trim4 sel_rep sel_set sel_gate open1 open2 a b valsink_core
-Xtmc  tck tdi rst_n sel_rep sel_set sel_gate vddd 0 valsink_tmc
++     trim4 sel_rep sel_set sel_gate open1 open2 a b clr clr_b valsink_core
+Xlsd_pok clr_b clr pok vddd vdd 0 valsink_lsd
+Xtmc  tck tdi rst_n pok sel_rep sel_set sel_gate vddd 0 valsink_tmc
 
 * ============================================================================
 * Tian probe

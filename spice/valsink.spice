@@ -9,9 +9,12 @@
 
 Xcore vdd vddd vss led1 led2 vref ibias atest en soft
 +     trim0 trim1 trim2 trim3 trim4 sel_rep sel_set sel_gate open1 open2
-+     gate gate valsink_core
++     gate gate clr clr_b valsink_core
 
-Xtmc  tck tdi rst_n sel_rep sel_set sel_gate vddd vss valsink_tmc
+* controller reset while VDDD is absent, from the VDDD detector
+Xlsd_pok clr_b clr pok vddd vdd vss valsink_lsd
+
+Xtmc  tck tdi rst_n pok sel_rep sel_set sel_gate vddd vss valsink_tmc
 
 * selects run about 300 um from the controller to the shifters
 Xwire_sel_rep  sel_rep  vss cparasitic c=40f

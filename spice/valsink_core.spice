@@ -6,7 +6,7 @@
 
 .subckt valsink_core vdd vddd vss led1 led2 vref ibias atest en soft
 + trim0 trim1 trim2 trim3 trim4 sel_rep sel_set sel_gate open1 open2
-+ gate_drive gate
++ gate_drive gate clr clr_b
 
 * gate_drive and gate are one net, joined by the parent. The stability
 * bench opens the loop there with its probe.

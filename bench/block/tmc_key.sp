@@ -40,7 +40,7 @@ Rtdi  tdi_src tdi   1k
 * ============================================================================
 * Controller and loads
 * ============================================================================
-Xtmc  tck tdi rst_n sel_rep sel_set sel_gate vddd 0 valsink_tmc
+Xtmc  tck tdi rst_n vddd sel_rep sel_set sel_gate vddd 0 valsink_tmc
 
 * select wiring and the shifters that follow
 Xw_rep  sel_rep  0 cparasitic c=40f
