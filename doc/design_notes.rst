@@ -492,3 +492,14 @@ parameters puts the drain there.
 
 The model's new input was first named ``soft``, which is a SystemVerilog
 keyword, and Icarus stopped at the port list. It is ``soft_start``.
+
+31 gmin steps back to the default factor
+========================================
+
+With the soft start and the open-LED detectors in the core, the op bench
+at tt converged at 3.3 and 3.6 V but failed its gmin steps and source steps
+at 3.0 V and fell back to the transient operating point. The same deck run
+by hand with gminfactor=10 (ngspice's default) or 3 converged without a
+failed step, and with the initial plain Newton pass (no noopiter) it still
+failed. gminfactor=30 (design note 21) has left the [spice] options, which
+costs whole-circuit operating points about a fifth more CPU.
