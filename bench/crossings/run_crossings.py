@@ -26,6 +26,7 @@ CORNERS = ["ff_hot_low", "ss_cold_high", "ss_bcs", "ff_wcs"]
 # every block bench, then the whole circuit
 BENCHES = ["array_dc", "ea_dc", "ea_clamp", "ea_loop", "ea_enable", "ls_flip",
            "ls_clr", "pok_ramp", "set_codes", "mux_states", "tmc_key",
+           "ss_vdd", "old_sweep", "old_delay", "lsd_flip", "vcasc_step",
            "op", "dc_led", "dc_vdd", "stb"]
 
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s|$)")
