@@ -339,8 +339,11 @@ def ramp(folder):
 
     rise_us   10 to 90% of final, first crossings
     delay_us  EN rising edge to 10% of final
-    dip_pct   largest fall below the running maximum from EN until the
-              current first reaches 99% of final, in percent of final
+    dip_pct   largest fall below the running maximum, in percent of final,
+              from the ramp's start until the current first reaches 99% of
+              final; the start is the last sample below 1% of final ahead of
+              the first 10%, which leaves out the cascodes' displacement
+              current at the EN edge
     peak_pct  largest current over final, in percent
     Every figure is the worst of both channels.
     """
@@ -356,9 +359,11 @@ def ramp(folder):
         ten = first_reach(table, channel, 0.1 * final, enabled)
         ninety = first_reach(table, channel, 0.9 * final, ten)
         done = first_reach(table, channel, 0.99 * final, ninety)
+        start = max([moment for moment, value in zip(table["time"], table[channel])
+                     if enabled <= moment < ten and value < 0.01 * final], default=enabled)
         delays.append(ten - enabled)
         rises.append(ninety - ten)
-        dips.append(largest_fall(window_values(table, channel, enabled, done)) / final * 100)
+        dips.append(largest_fall(window_values(table, channel, start, done)) / final * 100)
         peaks.append((max(table[channel]) / final - 1) * 100)
     print(f"rise_us = {worst(rises) * 1e6:.4f}")
     print(f"delay_us = {worst(delays) * 1e6:.4f}")

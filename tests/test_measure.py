@@ -262,10 +262,11 @@ class Settling(unittest.TestCase):
             self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
 
 
-def ramp_record(delays=(10e-6, 10e-6), dips=(0.0, 0.0), overshoot=(0.0, 0.0)):
+def ramp_record(delays=(10e-6, 10e-6), dips=(0.0, 0.0), overshoot=(0.0, 0.0), kick=0.0):
     """EN rises at 5 us; each channel ramps linearly over 100 us after its
     delay, may lose a dip (a share of final) for 2 us at 40 us into the
-    ramp, and may overshoot by a share of final at its end."""
+    ramp, and may overshoot by a share of final at its end. kick adds a
+    0.2 us spike (a share of final) at the EN edge."""
     rows = []
     for step in range(0, 25001):
         time = step * 10e-9
@@ -274,6 +275,8 @@ def ramp_record(delays=(10e-6, 10e-6), dips=(0.0, 0.0), overshoot=(0.0, 0.0)):
         for channel in range(2):
             since = time - 5e-6 - delays[channel]
             value = ramp(since, 0.0, 100e-6)
+            if 5e-6 <= time < 5.2e-6:
+                value += kick * FINAL
             if 40e-6 <= since < 42e-6:
                 value -= dips[channel] * FINAL
             value += overshoot[channel] * FINAL * math.exp(-((since - 105e-6) / 2e-6) ** 2)
@@ -309,6 +312,12 @@ class Ramp(unittest.TestCase):
             self.assertAlmostEqual(figures["delay_us"], 40.0, places=1)
             self.assertAlmostEqual(figures["dip_pct"], 1.0, places=1)
             self.assertAlmostEqual(figures["peak_pct"], 2.0, places=1)
+
+    def test_edge_kick_is_not_a_dip(self):
+        figures = ramp_figures(ramp_record(kick=0.012))
+        self.assertAlmostEqual(figures["dip_pct"], 0.0, places=3)
+        figures = ramp_figures(ramp_record(dips=(0.004, 0.0), kick=0.012))
+        self.assertAlmostEqual(figures["dip_pct"], 0.4, places=1)
 
     def test_final_against_a_larger_final(self):
         # a final twice as large is never reached past 10%
