@@ -70,6 +70,12 @@ TAG_WORDS = {
 # (at most 10) at ss_cold; 3 values from ..."
 STRETCH_NOTE = re.compile(r"^stretch row (\S+), (met|missed|measured)[^:]*: (\S+) [^()]*\([^)]*\) at (.+?)(?:;|$)")
 
+# The flow times its own Liberty corners, while signoff runs its bench at tt
+FLOW_CORNERS = {
+    "tmc_flow.setup_slack_ns": "slow and fast",
+    "tmc_flow.hold_slack_ns":  "slow and fast",
+}
+
 # Checks of a drawn block that stand in its table beside the rows
 DRAWN_CHECKS = {
     "drc": "zero errors in the kit's DRC deck",
@@ -310,7 +316,8 @@ def config_results(config_path, report_path, pending):
             result["status"] = "not run" + (f", pending: {reason}" if reason else "")
             result["worst"] = None
         else:
-            result["at"] = where_of(item.get("text"), values.get(row["name"]), worst)
+            result["at"] = FLOW_CORNERS.get(row["figure"]) \
+                or where_of(item.get("text"), values.get(row["name"]), worst)
             found = [value for _, value in values.get(row["name"], [])]
             if len(found) > 1 and not row.get("samples"):
                 result["range"] = f"{min(found):.5g} to {max(found):.5g}"

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import contextlib
 import io
+import json
 import os
 import shutil
 import sys
@@ -74,7 +75,6 @@ class Rows(unittest.TestCase):
 
     def stretch_from_note(self, note):
         # signoff gives a stretch row only as a note of the spec check
-        import json
         with open(os.path.join(CASES, "reports", "small", "report.json")) as handle:
             report = json.load(handle)
         spec = report["checks"]["spec"]
@@ -149,6 +149,35 @@ class Rows(unittest.TestCase):
         self.assertEqual(results_table.pending_reason(entries, "other:spec:x"), "all")
         self.assertEqual(results_table.pending_reason([("small:spec", "open")],
                                                       "small:spec:code"), "open")
+
+    def test_flow_rows_at_flow_corners(self):
+        # signoff runs the flow bench at tt, the flow times slow and fast
+        rows = [("setup", "tmc_flow.setup_slack_ns", 48.18),
+                ("hold", "tmc_flow.hold_slack_ns", 0.17),
+                ("routing", "tmc_flow.route_violations", 0)]
+        with tempfile.TemporaryDirectory() as folder:
+            config = os.path.join(folder, "flow.toml")
+            with open(config, "w") as handle:
+                handle.write('kind = "models"\n')
+                for name, figure, _ in rows:
+                    handle.write(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\nmin = 0\n')
+            os.makedirs(os.path.join(folder, "flow", "spec"))
+            with open(os.path.join(folder, "flow", "spec", "values.csv"), "w") as handle:
+                handle.write("row,where,value\n")
+                handle.writelines(f"{name},tt,{value}\n" for name, _, value in rows)
+            items = [{"name": name, "status": "pass", "text": f"{value} (at least 0) at tt"}
+                     for name, _, value in rows]
+            report = {"name": "flow", "verdict": "PASS", "not_run": [],
+                      "figures": {f"spec.{name}": value for name, _, value in rows},
+                      "checks": {"spec": {"status": "pass", "items": items}}}
+            path = os.path.join(folder, "flow", "report.json")
+            with open(path, "w") as handle:
+                json.dump(report, handle)
+            found = by_name(results_table.config_results(config, path, []))
+        self.assertEqual(found["setup"]["at"], "slow and fast")
+        self.assertEqual(found["hold"]["at"], "slow and fast")
+        self.assertEqual(found["routing"]["at"], "tt")
+        self.assertEqual(found["setup"]["worst"], 48.18)
 
     def test_every_tag_has_words(self):
         self.assertEqual(set(results_table.NETLIST.values()), set(results_table.TAG_WORDS))
