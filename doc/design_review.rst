@@ -50,10 +50,13 @@ The following table lists every serious case with its fix and coverage.
      - The shared 48 mA source return moves the channels against the
        sense unit, and capacitance-only extraction cannot see it.
      - serious
-     - Trim with the channels on, Kelvin taps for sense and replica,
-       return under 8 mOhm computed from the drawn straps.
-     - ``op.offset_pct`` (row return_offset), ``layout.sense_offset_mv``
-       (row sense_offset)
+     - Trim with the channels on, Kelvin taps for sense and replica, and
+       the sense and replica source potentials within 0.375 mV of the mean
+       channel source, computed from the drawn straps and vias.
+     - ``layout.sense_offset_mv`` and ``layout.rep_offset_mv`` (rows
+       sense_offset, replica_offset, at most 0.375 mV). The row
+       return_offset compares LED1 with LED2 on a capacitance-only
+       extraction, so it is a symmetry check and cannot see the return.
    * - R5
      - With EN low the LED pin rises to 4.4 to 5.4 V across the stack.
      - serious
@@ -80,8 +83,9 @@ The following table lists every serious case with its fix and coverage.
      - Instruments left on ATEST inject into the tap or pull the gate
        between mux states.
      - serious
-     - 50 kOhm isolation, break-before-make, ATEST held at the VREF
-       level, not 1.5 V, across the step from REPLICA to SET.
+     - rppd isolation of at least 50 kOhm (60 kOhm typical),
+       break-before-make, ATEST held at the VREF level, not 1.5 V, across
+       the step from REPLICA to SET.
      - ``func.disturb_pct`` (row tester_disturbance)
    * - R9
      - A trim through the controller as a transient would take more
@@ -94,7 +98,7 @@ The following table lists every serious case with its fix and coverage.
        protection device, whose gate is at 0 V.
      - serious
      - An LED pin must not exceed 3.6 V while VDD is absent, so the LED
-       supply follows VDD (datasheet, section 2). The enable bench ramps
+       supply follows VDD (datasheet, section 3.3). The enable bench ramps
        the LED supply with VDD.
      - ``enable.stack_max_v`` (row stack_voltage)
    * - S2
@@ -127,15 +131,16 @@ The following table lists every serious case with its fix and coverage.
      - Power-up with VDD, VDDD and EN together drives both channels to
        the clamp for 4 to 6 us.
      - serious
-     - Peak printed and held at the clamp's 40 mA. A soft start is to
-       remove it.
-     - ``enable.peak_ma`` (row powerup_peak)
+     - Peak printed and held at the clamp's 40 mA. The soft start's VDD
+       detector now holds the enable until VDD has settled (M2, M3).
+     - ``enable.peak_ma`` (row powerup_peak), ``enable.peak_pct`` (row
+       softstart_peak)
    * - C3
      - The extracted array with the schematic's fingers would hold 6,760
        devices and stop CI.
      - serious
-     - 100 um fingers (2, 3 and 1 a unit), 620 devices drawn, op time
-       ratio held at 1.5.
+     - 100 um fingers (2, 3 and 1 a unit), 620 devices drawn, ratio of
+       the op bench's Newton iterations on both netlists held at 1.5.
      - ``devices.mos_devices`` (row mos_devices), ``op_time.ratio`` (row
        op_time_ratio), both on the extracted array
    * - L1
@@ -179,5 +184,138 @@ two-finger unit's sigma of 0.45% is a model effect (l3). TopMetal2 is drawn
 as strips of at most 22.5 um joined by bridges, the gaps being the slots,
 and the return computation uses the strips' own widths (l4). The wire loads
 inside the array left valsink_core.spice when the whole-circuit benches
-began to simulate the extracted array; the routes between the blocks stay
-there as estimates (l5).
+began to simulate the extracted array, and the routes between the blocks
+stay there as estimates (l5).
+
+2 Third round
+=============
+
+The landed project was run again from a clean clone and read part by
+part, its circuits, model, drawn array, controller and documents, and the
+plan of the soft start and the open-LED detectors was checked by hand
+calculation. The following table lists the serious cases of that round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``make`` fails on a clean clone. Its target needs the controller
+       only, while every whole-circuit bench needs the drawn array, and
+       a grep after signoff hides the reason.
+     - serious
+     - ``make`` builds the controller and the array, runs the op bench at
+       tt, keeps signoff's output in build/logs/op_tt.log and prints both
+       channel currents, or the log's tail and a non-zero exit.
+     - ``make`` in .ci/run, ahead of ``make test``
+   * - D2
+     - The 40 mA clamp has no room for mismatch. A 3 sigma offset of the
+       clamp's small replica device takes ff at 27 C to 40.5 mA, and
+       every power-up sat at the clamp.
+     - serious
+     - Clamp devices of 140, 144 and 360 um2 and a 1:1 reference mirror
+       with 256 um2 PMOS devices, 33 to 35 mA nominal. The VDD detector
+       keeps power-up off the clamp (M2).
+     - ``ea_clamp_mc.clamp_ma`` (row clamp_mismatch, 30 samples, at most
+       40 mA), rows vref_fault and powerup_peak
+   * - D3
+     - The model row cannot see a fault inside a block. Every block run
+       sits at code 16 with the pins at 1.5 V, where the model follows
+       any change of the blocks.
+     - serious
+     - The model is compared at code 16 at 1.5 V and at code 21 at 0.7,
+       1.5 and 3.6 V. The planted fault swapped_trim_bits
+       (tests/faults/swapped_trim_bits.patch) exchanges two trim bits at
+       the shifters. The model's unit tests use uneven parameters, and
+       its clamp is solved by halving.
+     - ``model.error_pct`` (row model_match), which the fault
+       swapped_trim_bits must fail
+   * - D4
+     - The datasheet gives no device ratings, no word of VDD above the
+       kit's 3.0 V, and no reference impedance, VSS exit, decoupling or
+       LED load.
+     - serious
+     - A full absolute-maximum table and the kit's ratings with the places
+       where the design exceeds them, application information, and what
+       is drawn and what is schematic.
+     - datasheet, sections 3.1, 3.4, 9 and 11
+   * - D5
+     - R4 cites return_offset, which compares LED1 with LED2 on a
+       capacitance-only extraction and reads 5e-12%.
+     - serious
+     - R4 cites the computed source offsets with the 0.375 mV bar, and
+       return_offset is named a symmetry check.
+     - rows sense_offset and replica_offset
+   * - M1
+     - An opening string collapses vcasc by about 0.3 V, and the other
+       channel and the sense unit lose their current for microseconds.
+     - serious
+     - vcasc is driven by a follower with a twelvefold current boost, for
+       about 80 uA. Crosstalk is held on 10 us averages, with the string
+       opened in 20 ns.
+     - rows vcasc_step, vcasc_recovery, bias_current, open_crosstalk and
+       open_crosstalk_late
+   * - M2
+     - A ramp of a few microseconds through the tap ends before the
+       amplifier leaves its rail, and the current then rises at the
+       Miller slew.
+     - serious
+     - SOFT low keeps the amplifier's own start, SOFT high ramps over 50 to
+       200 us, and the enable is held until VDD has settled.
+     - softstart rows of the ss_ramp, enable and ramp benches (datasheet,
+       section 6.3)
+   * - M3
+     - A VDD detector window of 2.5 to 2.9 V cannot be built from IBIAS
+       and rppd, and risks no start at 3.0 V at ss and -20 C.
+     - serious
+     - Rising threshold of 2.2 to 2.8 V and a delay of 10 to 40 us.
+     - rows vdd_detector and vdd_detector_delay, planted fault
+       short_detector_resistor
+   * - M4
+     - A 200 us ramp and the open cases on the whole circuit at three
+       corners would add about 34 minutes to CI.
+     - serious
+     - The whole ramp runs on the block bench ss_ramp at every corner and
+       on the whole circuit at tt only. The open cases share one deck a
+       corner, which ends once the release limit has passed.
+     - ss_ramp at every corner, the ramp bench at tt, bench/open.sp
+
+The minor cases of the third round are handled as follows. The level
+shifter's bench is loaded with the tap tree's level-0 gates and a route,
+0.57 to 0.63 pF, and rows hold its delays, levels and static current (d1).
+The supervisor's sense capacitor goes to VDD, so a 1 us VDD ramp clears the
+shifters at once, and the row pok_fast_ramp holds the delay (d2). The
+amplifier's block benches drive EN through the enable shifter from a
+1.2 V driver, and ea_enable reads its settling at the last exit from the
+2% band (d3). op_time_ratio gates on the ratio of Newton iterations, which
+repeats exactly, and the CPU ratio is printed by the stretch row
+op_time_cpu_ratio (d4).
+
+The VSS exit stays at column 15 and the datasheet names it (sections 9.1
+and 11.4). The rest of d5 is still open: the Kelvin taps are not drawn, the
+geometry record is still written from the script's constants, and the half
+tiles' single main fingers keep their own diffusion environment (d5).
+
+The controller is reset by POK from the VDDD detector as well as by RST_N,
+its constraints give the benches' 13.9 ns input edges, the reset test
+releases reset and clocks, the controller's bench checks the SET and GATE
+voltages, and the routed netlist runs the bench and the reset test in
+Icarus under the rows controller_routed_bench and controller_routed_reset
+(d6). The
+model solves its clamp by halving, which gives the same answer whatever
+the pass count (d7). Figures in the documents name their runs, the mux
+isolation is given as at least 50 kOhm with 60 kOhm typical, and the
+results table gives the slack rows at the flow's slow and fast corners
+(d8).
+
+The open-LED detector's series device carries about 3.4 V from drain to
+source with the pin at 5.4 V and VDD at 3.0 V, which the datasheet gives
+with the kit's ratings (m10). The quiescent budget left 0.2 mA for the new
+blocks, which draw about 3.1 uA (soft start, ramp ended), 19 uA (both
+detectors) and 80 uA (vcasc follower), and the row quiescent_current
+still holds the total at 1.2 mA (m11).
