@@ -15,14 +15,14 @@ crossings below, where a block can fail although every locked corner
 passes. Each crossing keeps the VDDD of the locked corner with the same
 devices.
 
-=============  =======  ===========  =====  =====  =======
-Crossing       Devices  Res and cap  VDD    VDDD   Temp
-=============  =======  ===========  =====  =====  =======
-ff_hot_low     ff       bcs          3.0 V  1.32   90 C
-ss_cold_high   ss       wcs          3.6 V  1.08   -20 C
-ss_bcs         ss       bcs          3.3 V  1.08   27 C
-ff_wcs         ff       wcs          3.3 V  1.32   27 C
-=============  =======  ===========  =====  =====  =======
+=============  =======  ===========  =====  ======  =======
+Crossing       Devices  Res and cap  VDD    VDDD    Temp
+=============  =======  ===========  =====  ======  =======
+ff_hot_low     ff       bcs          3.0 V  1.32 V  90 C
+ss_cold_high   ss       wcs          3.6 V  1.08 V  -20 C
+ss_bcs         ss       bcs          3.3 V  1.08 V  27 C
+ff_wcs         ff       wcs          3.3 V  1.32 V  27 C
+=============  =======  ===========  =====  ======  =======
 
 2 Runs
 ======
@@ -37,8 +37,8 @@ and no limits, so CI does not run it. Each run is
 
 and build/crossings/results.csv lists every figure with its command and
 start time. The figures below come from that target, run on 2026-12-23
-between 12:38 and 12:47 UTC in ngspice 45. Every figure is from the
-schematic netlists. No run printed "Unable to determine the value",
+between 12:38 and 12:47 UTC in ngspice 45 and committed with 2c54972.
+Every figure is from the schematic netlists. No run printed "Unable to determine the value",
 "Transient op started", a failed measure or an error, and every run
 printed its figures.
 

@@ -1,6 +1,6 @@
 # Valsink
 
-Valsink is a two-channel constant-current LED sink for IHP SG13G2. Each channel sinks 24 mA. An error amplifier holds 0.6 V across a trimmed rppd set resistor of about 1.2 kOhm in the drain of one sense unit, and two arrays of 48 identical units on the same gate copy the 0.5 mA sense current into LED1 and LED2. A 5-bit code trims the set resistor, and a test mux brings the replica unit's drain, the set tap or the gate to the ATEST pin for a production tester. A small test-mode controller on sg13g2_stdcell selects the mux state after a key on TCK and TDI.
+Valsink is a two-channel constant-current LED sink for IHP SG13G2. Each channel sinks 24 mA. An error amplifier holds 0.6 V across a trimmed rppd set resistor of about 1.2 kOhm in the drain of one sense unit, and two arrays of 48 identical units on the same gate copy the 0.5 mA sense current into LED1 and LED2. A 5-bit code trims the set resistor, and a test mux brings the replica unit's drain, the set tap or the gate to the ATEST pin for a production tester. A small test-mode controller on sg13g2_stdcell selects the mux state after a key on TCK and TDI. The SOFT pin selects a slow current ramp at enable, and OPEN1 and OPEN2 flag a channel whose LED string is open.
 
 The analog blocks are hand-written SPICE on the kit's sg13_hv MOS, rppd and cap_cmim. The controller is SystemVerilog, synthesised with Yosys, and its cell netlist is simulated in transistors in the whole-circuit benches.
 
@@ -20,7 +20,13 @@ The analog blocks are hand-written SPICE on the kit's sg13_hv MOS, rppd and cap_
   EN, TRIM[4:0] ──► valsink_ls x6 ──► VDD-level controls
   TCK, TDI, RST_N ──► valsink_tmc ──► valsink_ls x3 ─┘
   VDDD ──► valsink_pok ──► clears every shifter while VDDD is absent
+                      └──► valsink_lsd ──► POK reset of valsink_tmc
+  SOFT ──► valsink_ls ──► valsink_ss ──► amplifier enable after VDD settles,
+                                         ramp current from the tap
+  LED1, LED2 ──► valsink_old x2 ──► valsink_lsd x2 ──► OPEN1, OPEN2
 ```
+
+valsink_ss holds the amplifier off until VDD has settled and, with SOFT high, ramps each channel over 50 to 200 us. valsink_old flags a channel whose pin has stayed below its open threshold, and valsink_lsd takes the flags down to VDDD.
 
 ## 2 Results
 
@@ -139,24 +145,24 @@ The tools are ngspice 45, Yosys (with its built-in read_slang), Icarus Verilog, 
 | `make plots` | runs the stb and enable benches at tt and draws the datasheet's plots under doc/plots/ from them and from the model's curves, in a virtual environment with matplotlib under build/, outside CI |
 | `python3 doc/results_table.py --commit C --date D --rst doc/electrical.rst --readme README.md` | writes the datasheet's electrical characteristics and section 2 of this README from the reports that `make test` leaves in build/signoff/ |
 | `make test` | unit tests of the bench scripts and the netlist writer, the layout, then `signoff run` on every configuration in signoff/, side by side |
-| `.ci/run` | installs make and Python where missing, then `make clean` and `make test` |
+| `.ci/run` | installs make and Python where missing, then `make clean`, `make` and `make test` |
 
 `.ci/run` of commit b47fbc2 took 1307 s of wall time and 7184 s of CPU time (user and system of every finished child, printed by `.ci/run`) on 8 cores in a clean clone with an empty HOME, with the two configurations side by side, and both ended SIGNOFF PASS. The run of commit 69c02b6 before it took 1368 s and 7206 s. The CPU time is what bounds CI on a smaller machine: 7184 s (120 minutes of one core) spread over 2 cores is at least 60 minutes of wall time, against the 120 minutes at which CI stops. Commits 22230ce and 72148c9, which differ only in comments, took 1370 and 1613 s of wall time and 7121 and 8343 s of CPU time on this machine, so the figures move by about 15% from run to run (design note 19).
 
 ### 4.1 Controller netlist in the whole-circuit benches
 
-The whole-circuit benches simulate the controller as synthesised by Yosys (`make tmc`, 57 cells), not the routed netlist of the OpenROAD flow. The bench tmc_flow runs the flow at sign-off, and its netlist holds the same 15 reset flip-flops and the same logic, with input and output buffers, clock buffers and hold delay cells added by the flow. None of these changes the function, and their delays of well under a nanosecond are far shorter than the 0.5 us from a TDI change to its TCK edge. Simulating the routed netlist would put the flow (about 65 s of CPU) ahead of every whole-circuit run and take its result from the build instead of the flow's own bench. The routed netlist has not been simulated.
+The whole-circuit benches simulate the controller as synthesised by Yosys (`make tmc`, 57 cells), not the routed netlist of the OpenROAD flow. The bench tmc_flow runs the flow at sign-off, and its netlist holds the same 15 reset flip-flops and the same logic, with input and output buffers, clock buffers and hold delay cells added by the flow. None of these changes the function, and their delays of well under a nanosecond are far shorter than the 0.5 us from a TDI change to its TCK edge. Simulating the routed netlist in ngspice would put the flow (about 65 s of CPU) ahead of every whole-circuit run and take its result from the build instead of the flow's own bench. The tmc_flow bench runs the controller's bench and reset test on the routed netlist in Icarus (rows controller_routed_bench and controller_routed_reset), and no ngspice bench simulates it.
 
 ## 5 Layout of the project
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the two levels above them |
+| spice/ | one subcircuit a block, among them valsink_ss.spice (soft start and VDD detector), valsink_old.spice (open-LED detector) and valsink_lsd.spice (down shifter), and the two levels above them |
 | rtl/ | test-mode controller |
 | layout/ | mirror array in Magic Tcl and its plot script |
 | model/ | real-number SystemVerilog model and its parameter sets |
 | flow/ | controller synthesis, its SPICE netlist writer, the OpenROAD flow's design files under flow/orfs/, make fragments |
-| bench/ | whole-circuit decks, block decks under bench/block/, bench scripts |
-| signoff/ | configuration, locked limits, pending list |
-| tests/ | unit tests, test inputs under tests/cases/ |
-| doc/ | datasheet with its plots and table scripts, design review, design notes |
+| bench/ | whole-circuit decks, among them enable.sp (power-up and EN steps at both SOFT levels), ramp.sp (the whole ramp) and open.sp (LED1 opened and reconnected), block decks under bench/block/ (ss_vdd, ss_ramp, old_sweep, old_delay, lsd_flip, vcasc_step and ea_clamp_mc for the new blocks), bench scripts |
+| signoff/ | configuration and locked limits, rows in signoff/parts/ (ss.toml, old.toml and modes.toml for the soft start and the detectors), pending list |
+| tests/ | unit tests, test inputs under tests/cases/, planted faults under tests/faults/ |
+| doc/ | datasheet with its plots and table scripts, design review, design notes, crossings |
