@@ -19,11 +19,13 @@ include flow/plots.mk
 # ============================================================================
 # signoff's whole output is kept in build/logs/, because it prints its reason
 # for a failure there, and only the tail is shown when the run fails. Both
-# channel currents come from the tt run's own log.
+# channel currents come from the tt run's own log. The typical runs take the
+# schematic array, which spares them the array's extraction; sign-off runs
+# every whole-circuit bench on the extracted array.
 define typical_run
 	@mkdir -p build/logs
-	@echo "$(SIGNOFF) sim signoff/valsink.toml $(1) --corner tt > build/logs/$(1)_tt.log"
-	@$(SIGNOFF) sim signoff/valsink.toml $(1) --corner tt > build/logs/$(1)_tt.log 2>&1 || \
+	@echo "$(SIGNOFF) sim signoff/valsink.toml $(1) --corner tt --schematic > build/logs/$(1)_tt.log"
+	@$(SIGNOFF) sim signoff/valsink.toml $(1) --corner tt --schematic > build/logs/$(1)_tt.log 2>&1 || \
 	    { tail -40 build/logs/$(1)_tt.log; echo "make: signoff sim $(1) failed, see build/logs/$(1)_tt.log"; exit 1; }
 	@grep -E '^$(1) tt' build/logs/$(1)_tt.log
 	@awk '/^iled_ma = / { count++; printf "LED%d current %s mA\n", count, $$3 } \
@@ -31,10 +33,10 @@ define typical_run
 	    build/signoff/valsink.sim.$(1)/spec/$(1)/tt/run.log
 endef
 
-op: tmc layout
+op: tmc
 	$(call typical_run,op)
 
-func: tmc layout
+func: tmc
 	$(call typical_run,func)
 
 # ============================================================================

@@ -137,7 +137,7 @@ The tools are ngspice 45, Yosys (with its built-in read_slang), Icarus Verilog, 
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the controller, draws the mirror array and runs the whole-circuit op bench at tt (`signoff sim signoff/valsink.toml op --corner tt`, about 5 minutes, most of it the array's extraction), keeping signoff's output in build/logs/op_tt.log and printing both channel currents, or the log's tail and a non-zero exit on failure |
+| `make` | synthesises the controller and runs the whole-circuit op bench at tt on the schematic netlists (`signoff sim signoff/valsink.toml op --corner tt --schematic`, about two minutes), keeping signoff's output in build/logs/op_tt.log and printing both channel currents, or the log's tail and a non-zero exit on failure. Sign-off (`make test`) runs the same bench on the extracted array |
 | `make func` | the same for the function bench at tt, with the controller's cells in the transient (log in build/logs/func_tt.log) |
 | `make layout` | draws the mirror array in Magic and writes build/layout/ (GDS, .mag and the geometry record) |
 | `make crossings` | runs each block's shortest bench and the whole-circuit op, dc_led, dc_vdd and stb at the four crossings, outside CI |
