@@ -503,3 +503,17 @@ by hand with gminfactor=10 (ngspice's default) or 3 converged without a
 failed step, and with the initial plain Newton pass (no noopiter) it still
 failed. gminfactor=30 (design note 21) has left the [spice] options, which
 costs whole-circuit operating points about a fifth more CPU.
+
+32 Operating point with a pin open
+==================================
+
+The stability bench's case with LED1 open (its LED supply at 0 V) failed
+its gmin steps and source steps at tt and fell back to the transient
+operating point, with the default gmin factor, with a factor of 3, with
+the LED supply at 1 V and with the pin pulled to VSS through 1 kOhm. The
+open channel's deglitch timer had a snap-back device (a PMOS that pulled
+the timer node to VDD once its inverter had switched), a latch whose state
+changed part way through the gmin steps. The same deck without that device
+converged. The timer now ramps through its inverter's threshold at
+0.12 V/us with no latch, and the inverter's long devices keep its crowbar
+current small.

@@ -57,10 +57,10 @@ XMD2   tim    en_b   vss    vss  sg13_hv_nmos w=1u   l=0.5u ng=1
 XMD3   tim    clr    vss    vss  sg13_hv_nmos w=1u   l=0.5u ng=1
 
 * Long devices limit the crowbar current while tim ramps through the
-* threshold, and XMSN snaps tim to VDD once the inverter has switched.
+* threshold at 0.12 V/us. tim has no snap back: a latch there made the
+* operating point with a pin open fail its gmin steps (design note 32).
 XMTP   tim_b  tim    vdd    vdd  sg13_hv_pmos w=0.5u l=2u   ng=1
 XMTN   tim_b  tim    vss    vss  sg13_hv_nmos w=0.5u l=2u   ng=1
-XMSN   tim    tim_b  vdd    vdd  sg13_hv_pmos w=1u   l=1u   ng=1
 
 * ============================================================================
 * Flag gating
