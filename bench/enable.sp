@@ -1,5 +1,5 @@
 enable: power-up and EN steps at both SOFT levels, LED pins near 3.6 V
-.param code=16 led_supply=6.6 soft_start=0
+.param code=16 soft_start=0
 .include idle_controller.spice
 .include ../spice/valsink.spice
 .include ../tests/cases/led_load.spice
@@ -11,18 +11,21 @@ Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
 * Supplies ramp together over 10 us from 1 us
 * ============================================================================
 * The LED supply follows VDD, so a pin never stands above 3.6 V while VDD
-* is absent.
+* is absent. It is the LED's forward voltage at 24 mA and this temperature
+* plus 3.6 V, scaled by the ramp.
 Vdd      vdd      0 PWL(0 0 1u 0 11u {vdd})
 Vddd     vddd     0 PWL(0 0 1u 0 11u {vddd})
 Vref     vdd      vref_force 0.6
 Rref     vref_force vref 10
 Ibias    vdd      ibias 10u
-Vsupply1 supply1  0 PWL(0 0 1u 0 11u {led_supply})
-Vsupply2 supply2  0 PWL(0 0 1u 0 11u {led_supply})
-Xled1    supply1  led1 led_load
-Xled2    supply2  led2 led_load
+Vramp    ramp     0 PWL(0 0 1u 0 11u 1)
 Iforward 0 forward 24m
 Dforward forward  0 led_white
+Bsupply  supply   0 V = (v(forward) + 3.6) * v(ramp)
+Vmeter1  supply   supply1 0
+Vmeter2  supply   supply2 0
+Xled1    supply1  led1 led_load
+Xled2    supply2  led2 led_load
 Ratest   atest    0 100meg
 
 * ============================================================================
@@ -51,11 +54,6 @@ Ropen2   open2 0 100k
 Copen2   open2 0 2p
 
 .control
-op
-* LED supply for 3.6 V at the pins at this temperature
-let supply = v(forward) + 3.6
-alterparam led_supply = $&supply
-reset
 tran 20n 155u 0 200n
 
 * largest voltage across any device of one channel unit
@@ -78,8 +76,8 @@ set wr_singlescale
 set wr_vecnames
 let en = v(en)
 let en_ok = v(xdut.xcore.en_ok)
-let i1 = -i(vsupply1)
-let i2 = -i(vsupply2)
+let i1 = i(vmeter1)
+let i2 = i(vmeter2)
 let flag1 = v(open1)
 let flag2 = v(open2)
 wrdata enable.txt en en_ok i1 i2 flag1 flag2
@@ -92,8 +90,8 @@ reset
 tran 20n 95u 0 200n
 let en = v(en)
 let en_ok = v(xdut.xcore.en_ok)
-let i1 = -i(vsupply1)
-let i2 = -i(vsupply2)
+let i1 = i(vmeter1)
+let i2 = i(vmeter2)
 let flag1 = v(open1)
 let flag2 = v(open2)
 wrdata enable_soft.txt en en_ok i1 i2 flag1 flag2

@@ -1,5 +1,5 @@
 open: LED1 string opens and is reconnected, flag and the other channel
-.param code=16 enable=1 led_supply=4.5
+.param code=16 enable=1
 .include fixture.spice
 .include idle_controller.spice
 .include ../spice/valsink.spice
@@ -15,8 +15,11 @@ Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
 * set by a PWL in siemens. It opens over 20 ns at 1 us and closes over
 * 20 ns at 53 us. The run ends 30 us later, so a release slower than that
 * fails its measure.
-Vsupply1 supply1  0 {led_supply}
-Vsupply2 supply2  0 {led_supply}
+* LED supply for 1.5 V at the pins: the forward voltage at 24 mA and this
+* temperature plus 1.5 V
+Bsupply  supply   0 V = v(forward) + 1.5
+Vmeter1  supply   supply1 0
+Vmeter2  supply   supply2 0
 Xled1    supply1  string1 led_load
 Xled2    supply2  led2    led_load
 Brelay   string1  led1    I = v(string1, led1) * (v(relay) + 1e-9)
@@ -26,15 +29,10 @@ Dforward forward  0 led_white
 Ratest   atest    0 100meg
 
 .control
-* LED supply for 1.5 V at the pins at this temperature
-op
-let supply = v(forward) + 1.5
-alterparam led_supply = $&supply
-reset
 tran 20n 83u 0 50n
 
-let i1 = -i(vsupply1)
-let i2 = -i(vsupply2)
+let i1 = i(vmeter1)
+let i2 = i(vmeter2)
 meas tran reference1 avg i1 from=0.5u to=1u
 meas tran reference2 avg i2 from=0.5u to=1u
 
