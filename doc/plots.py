@@ -175,6 +175,54 @@ def enable_record(folder):
             "gate": gate["gate"]}
 
 
+def columns(path, names):
+    """Named columns of a wrdata file, each of which must be there."""
+    try:
+        _, table = measure.read_table(path)
+    except measure.MeasureError as error:
+        raise PlotError(str(error))
+    for name in names:
+        if name not in table:
+            raise PlotError(f"vector {name} missing from {os.path.basename(path)}")
+    return table
+
+
+def softstart_record(enable_folder, ramp_folder):
+    """SOFT low: the EN step of the enable bench from 2 us ahead of its rising
+    edge. SOFT high: the ramp bench's EN step. Times from each EN edge."""
+    enable = columns(os.path.join(enable_folder, "enable.txt"), ("time", "en", "i1"))
+    ramp = columns(os.path.join(ramp_folder, "ramp.txt"), ("time", "en", "i1"))
+    result = {}
+    for name, table in (("low", enable), ("high", ramp)):
+        steps = measure.edges(table["time"], table["en"], 0.5 * max(table["en"]))
+        if name == "low":
+            falling = [moment for moment, sense in steps if sense < 0]
+            rising = [moment for moment, sense in steps
+                      if sense > 0 and falling and moment > falling[0]]
+            if not rising:
+                raise PlotError("enable.txt has no EN step after power-up")
+            edge, stop = rising[0], rising[0] + 15e-6
+        else:
+            rising = [moment for moment, sense in steps if sense > 0]
+            if not rising:
+                raise PlotError("ramp.txt has no EN step")
+            edge, stop = rising[0], table["time"][-1]
+        points = [(moment, value) for moment, value in zip(table["time"], table["i1"])
+                  if edge - 2e-6 <= moment <= stop]
+        result[name] = {"time_us": [(moment - edge) * 1e6 for moment, _ in points],
+                        "i1_ma": [value * 1e3 for _, value in points]}
+    return result
+
+
+def open_record(folder):
+    """LED1 opens at 1 us and is reconnected at 53 us."""
+    table = columns(os.path.join(folder, "open_waves.txt"), ("time", "i1", "i2", "flag1"))
+    return {"time_us": [moment * 1e6 for moment in table["time"]],
+            "i1_ma": [value * 1e3 for value in table["i1"]],
+            "i2_ma": [value * 1e3 for value in table["i2"]],
+            "flag1": table["flag1"]}
+
+
 # ============================================================================
 # Figures
 # ============================================================================
@@ -275,6 +323,33 @@ def draw_enable(record, folder, run):
           "enable bench at tt, extracted array", run)
 
 
+def draw_softstart(record, folder, run, netlist):
+    pyplot, figure, (axis,) = _figure()
+    axis.plot(record["low"]["time_us"], record["low"]["i1_ma"], label="SOFT low")
+    axis.plot(record["high"]["time_us"], record["high"]["i1_ma"], label="SOFT high")
+    axis.set_xlabel("Time from the EN edge (us)")
+    axis.set_ylabel("LED1 current (mA)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="lower right")
+    _save(pyplot, figure, os.path.join(folder, "softstart.png"),
+          f"enable bench (SOFT low) and ramp bench (SOFT high) at tt, {netlist}", run)
+
+
+def draw_open(record, folder, run, netlist):
+    pyplot, figure, (current, flag) = _figure(rows=2)
+    current.plot(record["time_us"], record["i1_ma"], label="LED1, opened and reconnected")
+    current.plot(record["time_us"], record["i2_ma"], label="LED2", linestyle="--")
+    flag.plot(record["time_us"], record["flag1"], label="OPEN1")
+    current.set_ylabel("Channel current (mA)")
+    flag.set_ylabel("Voltage (V)")
+    flag.set_xlabel("Time (us)")
+    for axis in (current, flag):
+        axis.grid(True, alpha=0.3)
+        axis.legend(loc="center right")
+    _save(pyplot, figure, os.path.join(folder, "open.png"),
+          f"open bench at tt, {netlist}", run)
+
+
 # ============================================================================
 # Command line
 # ============================================================================
@@ -284,11 +359,17 @@ def main(argv=None):
     parser.add_argument("--curves", help="folder of the model's curve files")
     parser.add_argument("--stb", help="run folder of the stb bench")
     parser.add_argument("--enable", help="run folder of the enable bench")
+    parser.add_argument("--ramp", help="run folder of the ramp bench, with --enable")
+    parser.add_argument("--open", help="run folder of the open bench")
+    parser.add_argument("--netlist", default="extracted array",
+                        help="netlist the soft-start and open runs simulated")
     parser.add_argument("--run", required=True, help="commit and date of the runs")
     parser.add_argument("--out", default="doc/plots")
     options = parser.parse_args(argv)
-    if not (options.curves or options.stb or options.enable):
-        parser.error("name at least one of --curves, --stb, --enable")
+    if not (options.curves or options.stb or options.enable or options.open):
+        parser.error("name at least one of --curves, --stb, --enable, --open")
+    if options.ramp and not options.enable:
+        parser.error("--ramp needs --enable, whose EN step gives the SOFT low curve")
 
     try:
         curves = model_curves(options.curves) if options.curves else None
@@ -303,6 +384,14 @@ def main(argv=None):
         if options.enable:
             check_log(options.enable)
             record = enable_record(options.enable)
+        soft = None
+        if options.ramp:
+            check_log(options.ramp)
+            soft = softstart_record(options.enable, options.ramp)
+        opening = None
+        if options.open:
+            check_log(options.open)
+            opening = open_record(options.open)
     except PlotError as error:
         print(f"plots.py: error: {error}", file=sys.stderr)
         return 1
@@ -314,6 +403,10 @@ def main(argv=None):
         draw_loop_gain(cases, options.out, options.run)
     if record:
         draw_enable(record, options.out, options.run)
+    if soft:
+        draw_softstart(soft, options.out, options.run, options.netlist)
+    if opening:
+        draw_open(opening, options.out, options.run, options.netlist)
     return 0
 
 

@@ -27,13 +27,17 @@ plots-model: $(PLOT_PYTHON) model-curves
 	$(PLOT_PYTHON) doc/plots.py --curves $(MODEL_CURVES) --run "$(PLOT_RUN)" --out $(PLOT_DIR)
 
 # ============================================================================
-# Loop gain and enable transient
+# Loop gain, enable, soft start and open LED
 # ============================================================================
-# The two benches run one after the other at tt, and each extracts the
-# array first, about 15 minutes in all.
+# The benches run one after the other at tt, and each extracts the array
+# first, about 40 minutes in all.
 plots-benches: $(PLOT_PYTHON) tmc layout
 	$(SIGNOFF) sim signoff/valsink.toml stb --corner tt
 	$(SIGNOFF) sim signoff/valsink.toml enable --corner tt
+	$(SIGNOFF) sim signoff/valsink.toml ramp --corner tt
+	$(SIGNOFF) sim signoff/valsink.toml open --corner tt
 	$(PLOT_PYTHON) doc/plots.py --run "$(PLOT_RUN)" --out $(PLOT_DIR) \
 	    --stb $(SIM_DIR)/valsink.sim.stb/spec/stb/tt \
-	    --enable $(SIM_DIR)/valsink.sim.enable/spec/enable/tt
+	    --enable $(SIM_DIR)/valsink.sim.enable/spec/enable/tt \
+	    --ramp $(SIM_DIR)/valsink.sim.ramp/spec/ramp/tt \
+	    --open $(SIM_DIR)/valsink.sim.open/spec/open/tt

@@ -151,6 +151,54 @@ class EnableRecord(unittest.TestCase):
                 plots.enable_record(folder)
 
 
+class SoftStartAndOpen(unittest.TestCase):
+
+    def write(self, folder):
+        # enable: EN low from 10 to 20 us; ramp: EN rises at 5 us
+        enable = [[step * 1e-6, 0.0 if 10 <= step < 20 else 1.2, 0.024 if step >= 22 else 0.0]
+                  for step in range(0, 40)]
+        ramp = [[step * 1e-6, 1.2 if step >= 5 else 0.0, 0.0002 * max(0, step - 5)]
+                for step in range(0, 130)]
+        write_table(os.path.join(folder, "enable.txt"), ["time", "en", "i1"], enable)
+        write_table(os.path.join(folder, "ramp.txt"), ["time", "en", "i1"], ramp)
+
+    def test_times_from_each_edge(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder)
+            record = plots.softstart_record(folder, folder)
+        low, high = record["low"], record["high"]
+
+        def at(series, moment):
+            index = min(range(len(series["time_us"])),
+                        key=lambda k: abs(series["time_us"][k] - moment))
+            return series["i1_ma"][index]
+
+        # EN rises halfway between the samples at 19 and 20 us, and at 4.5 us
+        self.assertAlmostEqual(low["time_us"][0], -1.5, places=6)
+        self.assertAlmostEqual(at(low, 2.5), 24.0, places=6)
+        self.assertAlmostEqual(at(low, 1.5), 0.0, places=6)
+        self.assertAlmostEqual(high["time_us"][0], -1.5, places=6)
+        self.assertAlmostEqual(at(high, 99.5), 19.8, places=6)
+
+    def test_missing_ramp_vector_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder)
+            write_table(os.path.join(folder, "ramp.txt"), ["time", "i1"], [[0, 0], [1e-6, 0]])
+            with self.assertRaises(plots.PlotError):
+                plots.softstart_record(folder, folder)
+
+    def test_open_units(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(os.path.join(folder, "open_waves.txt"), ["time", "i1", "i2", "flag1"],
+                        [[0, 0.024, 0.024, 0], [1e-6, 0, 0.024, 1.2]])
+            record = plots.open_record(folder)
+        self.assertEqual(record["time_us"], [0, 1.0])
+        self.assertEqual(record["i1_ma"], [24.0, 0.0])
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(plots.PlotError):
+                plots.open_record(folder)
+
+
 class BenchLog(unittest.TestCase):
 
     def test_voiding_line_fails(self):
