@@ -112,18 +112,21 @@ The tables below give every row of the sign-off configurations with its worst fi
 
 <!-- results end -->
 
-The extracted array holds 620 MOS devices, 32 of them shorted dummies. In the run of commit b47fbc2 the op bench's CPU time on it was 1.243 times that on the schematic array (the least of four runs of each, design note 17; 33.61 s against 27.04 s), with gminfactor=30 (design note 21). The run of commit 69c02b6 gave 1.385, and runs of earlier commits with the default gmin steps gave 1.236 to 1.359.
+The extracted array holds 620 MOS devices, 32 of them shorted dummies. The row op_time_ratio now holds the ratio of ngspice's Newton iterations of one operating point on each netlist (design note 28), and the ratio of their CPU times is a stretch row. The whole-circuit benches run with ngspice's default gmin factor again (design note 31).
 
 The mirror array is drawn by `layout/valsink_array.tcl` (840 x 235 um, 0.197 mm2); datasheet section 9 gives its floorplan and its source return. The crossings of the supply and temperature ranges were run with `make crossings` on the schematic array and are recorded in doc/crossings.rst; they were not run again on the extracted array.
 
-The configuration holds four planted faults, each a patch that signoff applies to a copy of the project. Each must turn a passing row into a failing one.
+The configuration holds seven planted faults, each a patch that signoff applies to a copy of the project. Each must turn a passing row into a failing one.
 
 | Fault | Patch in tests/faults/ | What it changes | Row that catches it |
 |---|---|---|---|
 | swapped_tap_leaves_min, _max | swapped_tap_leaves.patch | the two legs of one level-0 node of the tap tree are exchanged, so codes 14 and 15 select each other's tap | set_step_min, set_step_max |
 | long_trim_segment | long_trim_segment.patch | one trim segment is 2.98 um long in place of 1.98 um, which moves the model's set-network resistance at code 20 and below | set_step_max |
+| swapped_trim_bits | swapped_trim_bits.patch | the shifters of trim bits 3 and 4 take each other's pin in the core, which no block run passes through | model_match |
 | swapped_array_tiles | swapped_array_tiles.patch | two channel tiles of row 1 are exchanged in the layout script; LVS still matches | centroid |
 | swapped_tmc_selects | swapped_tmc_selects.patch | the controller's SET and GATE selects are exchanged in the RTL | controller_bench |
+| short_detector_resistor | ss_short_detector_resistor.patch | the lower half of the VDD detector's reference resistor is drawn 123 um long in place of 1230 um | vdd_detector |
+| old_hysteresis_inverted | old_hysteresis_inverted.patch | the open-LED detector's hysteresis switch takes its gate from the comparator node of the wrong polarity | open_hysteresis |
 
 What is not met or not built is listed in `signoff/pending`, which CI prints. It is empty at commit b47fbc2.
 
