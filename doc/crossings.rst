@@ -116,6 +116,9 @@ mux_states  gap_ns          2.13        1.36          1.76    1.55
 tmc_key     errors          0           0             0       0
 ==========  ==============  ==========  ============  ======  ======
 
+These block runs predate the larger clamp devices of design note 27 and
+the vcasc follower of design note 23, and were not run again with them.
+
 Every block works at every crossing. array_dc holds its gate at a fixed
 0.84 V, so its sense current moves with the devices while the ratio stays
 near 48. The clamp keeps each channel below 40 mA with VREF at 0 V, and
@@ -132,3 +135,39 @@ so op, dc_led, dc_vdd and stb could not run at that crossing. With
 ``noopiter`` the operating point converges there in about 25 s. The row
 function_crossings in signoff/parts/review.toml runs op at ss_cold with
 3.6 V and at ff_hot with 3.0 V in CI, so the case stays covered.
+
+6 Soft start, open-LED detectors and vcasc hold
+===============================================
+
+The shortest bench of each new block ran once at every crossing through
+``python3 bench/crossings/run_crossings.py --only ss_vdd,old_sweep,old_delay,lsd_flip,vcasc_step``
+on 2026-12-24 between 04:34 and 04:54 UTC, with the block files of commit
+d0f838d, whose circuits are unchanged since. Every figure is from the
+schematic netlists. No run printed "Unable to determine the value",
+"Transient op started", a failed measure or an error. The following table
+gives each figure against the row that holds it at the locked corners.
+
+===============================  ==================  ===============  ==========  ============  ======  ======
+Figure                           Row                 Limit            ff_hot_low  ss_cold_high  ss_bcs  ff_wcs
+===============================  ==================  ===============  ==========  ============  ======  ======
+ss_vdd vdd_detector_v            vdd_detector        2.2 to 2.8 V     2.338       2.659         2.242   2.757
+ss_vdd vdd_detector_low_v        none                none             2.172       2.475         2.083   2.566
+ss_vdd vdd_detector_delay_us     vdd_detector_delay  10 to 40 us      15.1        22.2          15.9    21.0
+old_sweep open_threshold_v       open_threshold      0.2 to 0.5 V     0.303       0.369         0.301   0.368
+old_sweep open_hysteresis_mv     open_hysteresis     at least 20 mV   45.9        58.8          47.0    57.1
+old_sweep open_current_ua        open_current        at most 30 uA    18.77       19.13         18.90   18.92
+old_delay open_delay_block_us    open_delay_block    5 to 50 us       8.06        10.60         8.54    10.15
+old_delay open_release_block_us  open_release_block  at most 50 us    0.026       0.028         0.026   0.026
+old_delay open_glitch_flags      open_glitch_flags   0                0           0             0       0
+lsd_flip lsd_high_v              lsd_high            at least 0.97 V  1.064       1.056         1.056   1.064
+lsd_flip lsd_static_na           lsd_static          at most 10 nA    0.186       0.074         0.074   0.087
+vcasc_step vcasc_step_mv         vcasc_step          at most 50 mV    43.6        36.2          40.0    38.2
+vcasc_step vcasc_recovery_us     vcasc_recovery      at most 2 us     0.119       0.116         0.117   0.117
+vcasc_step bias_current_ma       bias_current        at most 0.2 mA   0.1114      0.1118        0.1111  0.1120
+===============================  ==================  ===============  ==========  ============  ======  ======
+
+Every figure meets its row at every crossing. The VDD detector's
+thresholds follow the rppd corner, so the rising threshold is lowest with
+bcs resistors (2.242 V at ss_bcs) and highest with wcs ones (2.757 V at
+ff_wcs), 42 and 43 mV inside the limits. The whole-circuit soft-start and
+open benches (enable, ramp, open) were not run at the crossings.
