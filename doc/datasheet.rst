@@ -529,7 +529,8 @@ section 26).
 
 The following table gives the detector's rising threshold on a slow VDD
 ramp, from the ss_vdd block bench on the schematic netlists of valsink_ss
-and valsink_bias. The row vdd_detector holds it within 2.2 to 2.8 V.
+and valsink_bias (signoff sim runs of 2026-12-24 with the circuits of
+commit d0f838d). The row vdd_detector holds it within 2.2 to 2.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -584,7 +585,8 @@ device's gate is held at VSS.
 The following table gives the ramp's figures from the ss_ramp block bench,
 which runs valsink_ss with the amplifier, bias block and set network and a
 lumped load of the array's gate, sense unit and vcasc, on their schematic
-netlists, at codes 0, 16 and 31 and every corner.
+netlists, at codes 0, 16 and 31 and every corner (signoff sim runs of
+2026-12-24 with the circuits of commit d0f838d).
 
 .. list-table::
    :header-rows: 1
@@ -710,7 +712,10 @@ low while the internal enable is low and while valsink_pok clears.
 
 The following table gives the detector's figures from the old_sweep and
 old_delay block benches on the schematic netlists of valsink_old and
-valsink_lsd.
+valsink_lsd (signoff sim runs of 2026-12-24 on the branch that added the
+detectors, before commit d0f838d removed the timer's snap-back device,
+which left these figures unchanged at the crossings, see the corner
+crossings document, section 6).
 
 .. list-table::
    :header-rows: 1
@@ -734,7 +739,8 @@ An opening string also disturbs the other channel. The open channel's 48
 cascodes go into triode and draw charge from vcasc, and its main devices
 kick the shared gate. vcasc is therefore driven by a follower whose extra
 current is mirrored twelve times into the node. In the vcasc_step block
-bench it holds a 30 pC step drawn over 100 ns within 37 to 43 mV and
+bench (signoff sim runs of 2026-12-24 with the circuits of commit d0f838d
+and of the branch that added the follower) it holds a 30 pC step drawn over 100 ns within 37 to 43 mV and
 recovers within 0.12 us, for about 80 uA of extra bias. A real string
 opening in 15 ns still dips vcasc by 135 to 157 mV for about 100 ns
 (Valsink design notes, section 23), so the crosstalk rows hold the other
