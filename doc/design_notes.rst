@@ -493,16 +493,23 @@ parameters puts the drain there.
 The model's new input was first named ``soft``, which is a SystemVerilog
 keyword, and Icarus stopped at the port list. It is ``soft_start``.
 
-31 gmin steps back to the default factor
-========================================
+31 Newton iterations of each gmin step
+======================================
 
 With the soft start and the open-LED detectors in the core, the op bench
-at tt converged at 3.3 and 3.6 V but failed its gmin steps and source steps
-at 3.0 V and fell back to the transient operating point. The same deck run
-by hand with gminfactor=10 (ngspice's default) or 3 converged without a
-failed step, and with the initial plain Newton pass (no noopiter) it still
-failed. gminfactor=30 (design note 21) has left the [spice] options, which
-costs whole-circuit operating points about a fifth more CPU.
+on the extracted array converged at 3.3 and 3.6 V but failed its gmin
+steps and source steps at 3.0 V and fell back to the transient operating
+point. Run by hand with gminfactor=10 (ngspice's default) or 3 it
+converged, so gminfactor=30 (design note 21) left the [spice] options. On
+the schematic array the same decks then failed at 3.3 and 3.6 V with the
+default factor, while reverting any one of the soft start, the vcasc
+follower or the enlarged clamp let them converge, so no one block was at
+fault. Of the settings tried on the failing decks (rshunt of 10 GOhm,
+gmin factors of 3, 5, 20 and 30, 100 gmin and source steps, 1,000 Newton
+iterations), itl1=1000 with the default factor converged every case tried:
+the schematic op at 3.3 and 3.6 V, the extracted op at 3.0 V and the
+stability bench's case with LED1 open. It is now in the [spice] options.
+It costs nothing where 100 iterations sufficed.
 
 32 Operating point with a pin open
 ==================================
