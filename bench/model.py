@@ -114,6 +114,23 @@ def simulate(folder, name, deck):
     return result.stdout
 
 
+def figure_value(name, text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ModelError(f"{where}: {name} is not a number: {text}")
+    if not math.isfinite(value):
+        raise ModelError(f"{where}: {name} is {text}")
+    return value
+
+
+def check_found(found, names, where):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"{where}: no figure for {', '.join(missing)}")
+    return found
+
+
 def read_figures(output, names, where):
     """{name: value} for each name, printed exactly once as 'name = number'."""
     found = {}
@@ -122,17 +139,8 @@ def read_figures(output, names, where):
             continue
         if name in found:
             raise ModelError(f"{where}: {name} printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ModelError(f"{where}: {name} is not a number: {text}")
-        if not math.isfinite(value):
-            raise ModelError(f"{where}: {name} is {text}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ModelError(f"{where}: no figure for {', '.join(missing)}")
-    return found
+        found[name] = figure_value(name, text, where)
+    return check_found(found, names, where)
 
 
 def read_block_figures(output, names, where):
@@ -143,19 +151,11 @@ def read_block_figures(output, names, where):
     for name, text in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)", output):
         if name not in names:
             continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise ModelError(f"{where}: {name} is not a number: {text}")
-        if not math.isfinite(value):
-            raise ModelError(f"{where}: {name} is {text}")
+        value = figure_value(name, text, where)
         if name in found and abs(found[name] - value) > 1e-6 * max(abs(value), 1e-12):
             raise ModelError(f"{where}: {name} printed as {found[name]} and {value}")
         found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ModelError(f"{where}: no figure for {', '.join(missing)}")
-    return found
+    return check_found(found, names, where)
 
 
 # ============================================================================

@@ -241,6 +241,31 @@ class BlockDeck(unittest.TestCase):
         self.assertEqual(model.defined_cells(text), {"valsink_ss", "valsink_old"})
 
 
+class BlockFigures(unittest.TestCase):
+
+    OUTPUT = ("vdd_detector_v      =  2.498428e+00\n"
+              "open_threshold_v    =  3.347449e-01\n"
+              "open_threshold_v = 0.334745\n"
+              "softstart_current_ua=  3.100426e+00 from=  2.5e-04 to=  2.55e-04\n")
+
+    def test_echo_and_meas(self):
+        figures = model.read_block_figures(
+            self.OUTPUT, ["vdd_detector_v", "open_threshold_v", "softstart_current_ua"], "ss")
+        self.assertAlmostEqual(figures["vdd_detector_v"], 2.498428)
+        self.assertAlmostEqual(figures["open_threshold_v"], 0.334745, places=5)
+        self.assertAlmostEqual(figures["softstart_current_ua"], 3.100426)
+
+    def test_disagreeing_prints_fail(self):
+        with self.assertRaises(model.ModelError):
+            model.read_block_figures("x = 1.0\nx    =  2.0\n", ["x"], "ss")
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.read_block_figures(self.OUTPUT, ["open_delay_block_us"], "old")
+        with self.assertRaises(model.ModelError):
+            model.read_block_figures("x = 1.0e\n", ["x"], "old")
+
+
 class Simulation(unittest.TestCase):
 
     def test_deck_that_stops_fails(self):
