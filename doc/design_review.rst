@@ -209,9 +209,11 @@ calculation. The following table lists the serious cases of that round.
        only, while every whole-circuit bench needs the drawn array, and
        a grep after signoff hides the reason.
      - serious
-     - ``make`` builds the controller and the array, runs the op bench at
-       tt, keeps signoff's output in build/logs/op_tt.log and prints both
-       channel currents, or the log's tail and a non-zero exit.
+     - ``make`` builds the controller, runs the op bench at tt on the
+       schematic netlists, keeps signoff's output in build/logs/op_tt.log
+       and prints both channel currents, or the log's tail and a non-zero
+       exit. ``make test`` runs every whole-circuit bench on the drawn
+       array.
      - ``make`` in .ci/run, ahead of ``make test``
    * - D2
      - The 40 mA clamp has no room for mismatch. A 3 sigma offset of the
