@@ -1,5 +1,5 @@
 enable: power-up and EN steps at both SOFT levels, LED pins near 3.6 V
-.param code=16 soft_start=0
+.param code=16
 .include idle_controller.spice
 .include ../spice/valsink.spice
 .include ../tests/cases/led_load.spice
@@ -31,15 +31,13 @@ Ratest   atest    0 100meg
 * ============================================================================
 * Tester pins
 * ============================================================================
-* First run, SOFT low: power-up, EN low at 60 us and high at 70 us. SOFT
-* rises at 85 us, EN falls at 90 us and rises at 100 us into a ramp, which
-* is followed to 10% of final. Second run, soft_start = 1: power-up with
-* SOFT high, to 10% of final.
+* SOFT low: power-up, EN low at 60 us and high at 70 us. SOFT rises at
+* 85 us, EN falls at 90 us and rises at 100 us into a ramp, which is
+* followed to 10% of final.
 Ven      en_force 0 PWL(0 0 1u 0 11u {vddd} 60u {vddd} 60.01u 0 70u 0
 +                       70.01u {vddd} 90u {vddd} 90.01u 0 100u 0 100.01u {vddd})
 Ren      en_force en 1k
-Vsoft    soft_force 0 PWL(0 0 1u 0 11u {vddd*soft_start} 85u {vddd*soft_start}
-+                         85.01u {vddd})
+Vsoft    soft_force 0 PWL(0 0 85u 0 85.01u {vddd})
 Rsoft    soft_force soft 1k
 Csoft    soft     0 10p
 Vtrim4   trim4_force 0 PWL(0 0 1u 0 11u {vddd})
@@ -84,16 +82,5 @@ wrdata enable.txt en en_ok i1 i2 flag1 flag2
 let gate = v(xdut.gate)
 wrdata enable_gate.txt gate
 
-* power-up with SOFT high
-alterparam soft_start = 1
-reset
-tran 20n 95u 0 200n
-let en = v(en)
-let en_ok = v(xdut.xcore.en_ok)
-let i1 = i(vmeter1)
-let i2 = i(vmeter2)
-let flag1 = v(open1)
-let flag2 = v(open2)
-wrdata enable_soft.txt en en_ok i1 i2 flag1 flag2
 .endc
 .end

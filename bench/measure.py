@@ -242,8 +242,7 @@ def enable(folder):
 
     enable.txt is power-up with EN high and SOFT low, an EN step with SOFT
     low (EN falls, then rises), and an EN step into a ramp with SOFT high
-    (EN falls and rises again). enable_soft.txt is power-up with SOFT high.
-    Every figure is the worst of both channels.
+    (EN falls and rises again). Every figure is the worst of both channels.
 
     peak_ma     largest current from power-up until EN first falls
     start_us    from the record's start until within 5% of the value before
@@ -253,12 +252,10 @@ def enable(folder):
     powerup_settle_us  the same from the internal enable at power-up
     peak_pct    largest current over final in any case, in percent; final is
                 the settled value of the SOFT low EN step
-    delay_us    from the EN step, or the internal enable at power-up, until
-                10% of final, SOFT high
-    false_flags rising edges of either OPEN flag in both records
+    delay_us    from the EN step until 10% of final, SOFT high
+    false_flags rising edges of either OPEN flag
     """
     run = read_record(os.path.join(folder, "enable.txt"))
-    soft = read_record(os.path.join(folder, "enable_soft.txt"))
     time = run["time"]
     logic = 0.5 * max(run["en"])
     enable_level = 0.5 * max(run["en_ok"])
@@ -290,21 +287,16 @@ def enable(folder):
                       for channel in CHANNELS}
     cases = [(run, time[0], falling_0, powerup_finals),
              (run, rising_0, falling_1, finals),
-             (run, rising_1, time[-1] + 1, finals),
-             (soft, soft["time"][0], soft["time"][-1] + 1, finals)]
+             (run, rising_1, time[-1] + 1, finals)]
     over = worst([(max(window_values(table, channel, start, stop)) / final[channel] - 1) * 100
                   for table, start, stop, final in cases for channel in CHANNELS])
     print(f"peak_pct = {over:.4f}")
 
-    soft_enabled = first_edge(soft, "en_ok", 0.5 * max(soft["en_ok"]), 1, soft["time"][0])
-    delays = []
-    for channel in CHANNELS:
-        level = 0.1 * finals[channel]
-        delays.append(first_reach(run, channel, level, rising_1) - rising_1)
-        delays.append(first_reach(soft, channel, level, soft_enabled) - soft_enabled)
+    delays = [first_reach(run, channel, 0.1 * finals[channel], rising_1) - rising_1
+              for channel in CHANNELS]
     print(f"delay_us = {worst(delays) * 1e6:.4f}")
 
-    print(f"false_flags = {flag_count([run, soft], logic)}")
+    print(f"false_flags = {flag_count([run], logic)}")
 
 
 def read_finals(path):

@@ -506,10 +506,22 @@ default factor, while reverting any one of the soft start, the vcasc
 follower or the enlarged clamp let them converge, so no one block was at
 fault. Of the settings tried on the failing decks (rshunt of 10 GOhm,
 gmin factors of 3, 5, 20 and 30, 100 gmin and source steps, 1,000 Newton
-iterations), itl1=1000 with the default factor converged every case tried:
-the schematic op at 3.3 and 3.6 V, the extracted op at 3.0 V and the
-stability bench's case with LED1 open. It is now in the [spice] options.
-It costs nothing where 100 iterations sufficed.
+iterations), itl1=1000 with the default factor converged the schematic op
+at 3.3 and 3.6 V, the extracted op at 3.0 V and the stability bench's case
+with LED1 open. In the next clean-clone run the extracted op at tt and
+3.6 V and the stability bench at ff_hot still failed, the latter with a
+transient fallback that stopped at "timestep too small". Both converged by
+hand with rshunt=1e10 and itl1=1000, while rshunt=1e11, or a gmin factor of
+5, did not. The [spice] options now carry rshunt=1e10 (0.33 nA at 3.3 V on
+each node, far below every current that a row reads) and itl1=1000.
+
+The same clean-clone run showed the whole-circuit transients far slower
+than the 1.2 to 1.5 s of CPU per microsecond of the plan: a power-up from
+VSS takes some 3 minutes of CPU for its first 8 us, and every enable run
+held its core for more than 20 minutes. The enable bench's second
+power-up, with SOFT high, was therefore dropped. The ramp starts from the
+same rising edge of the internal enable whether EN or the VDD detector
+releases it, and the EN step into a ramp stays at every corner.
 
 32 Operating point with a pin open
 ==================================

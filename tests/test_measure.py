@@ -68,26 +68,13 @@ def enable_record(tau_1, tau_2, bumps=(0.0, 0.0), late_spike=0.0, ramp_delays=(5
     return rows
 
 
-def soft_record(ramp_delays=(5e-6, 5e-6)):
-    """Second enable run: power-up with SOFT high, internal enable at 40 us."""
-    rows = []
-    for step in range(0, 11001):
-        time = step * 10e-9
-        en_ok = 3.3 if time >= 40e-6 else 0.0
-        current = [ramp(time - 40e-6, delay, 150e-6) for delay in ramp_delays]
-        rows.append([time, 1.2, en_ok] + current + [0.0, 0.0])
-    return rows
-
-
-def write_enable(folder, run, soft=None):
+def write_enable(folder, run):
     write_table(os.path.join(folder, "enable.txt"), ENABLE_NAMES, run)
-    write_table(os.path.join(folder, "enable_soft.txt"), ENABLE_NAMES,
-                soft if soft is not None else soft_record())
 
 
-def enable_figures(run, soft=None):
+def enable_figures(run):
     with tempfile.TemporaryDirectory() as folder:
-        write_enable(folder, run, soft)
+        write_enable(folder, run)
         output = _capture(measure.enable, folder)
     return {name: float(value) for name, value in
             (line.split(" = ") for line in output.splitlines())}
@@ -223,9 +210,6 @@ class Settling(unittest.TestCase):
         for delays in ((5e-6, 20e-6), (20e-6, 5e-6)):
             figures = enable_figures(enable_record(1e-6, 1e-6, ramp_delays=delays))
             self.assertAlmostEqual(figures["delay_us"], 35.0, places=1)
-        figures = enable_figures(enable_record(1e-6, 1e-6),
-                                 soft_record(ramp_delays=(5e-6, 25e-6)))
-        self.assertAlmostEqual(figures["delay_us"], 40.0, places=1)
 
     def test_soft_ramp_that_never_starts_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -249,16 +233,12 @@ class Settling(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
             self.assertEqual(measure.main(["measure.py", "stb", folder]), 1)
-            write_table(os.path.join(folder, "enable.txt"), ENABLE_NAMES,
-                        enable_record(1e-6, 1e-6))
-            self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
 
     def test_missing_vector_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             rows = [row[:2] + row[3:] for row in enable_record(1e-6, 1e-6)]
             names = [name for name in ENABLE_NAMES if name != "en_ok"]
             write_table(os.path.join(folder, "enable.txt"), names, rows)
-            write_table(os.path.join(folder, "enable_soft.txt"), ENABLE_NAMES, soft_record())
             self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
 
 

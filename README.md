@@ -112,7 +112,7 @@ The tables below give every row of the sign-off configurations with its worst fi
 
 <!-- results end -->
 
-The extracted array holds 620 MOS devices, 32 of them shorted dummies. The row op_time_ratio now holds the ratio of ngspice's Newton iterations of one operating point on each netlist (design note 28), and the ratio of their CPU times is a stretch row. The whole-circuit benches run with ngspice's default gmin factor again and up to 1,000 Newton iterations a gmin step (design note 31).
+The extracted array holds 620 MOS devices, 32 of them shorted dummies. The row op_time_ratio now holds the ratio of ngspice's Newton iterations of one operating point on each netlist (design note 28), and the ratio of their CPU times is a stretch row. The whole-circuit benches run with ngspice's default gmin factor again, 10 GOhm on every node and up to 1,000 Newton iterations a gmin step (design note 31).
 
 The mirror array is drawn by `layout/valsink_array.tcl` (840 x 235 um, 0.197 mm2); datasheet section 9 gives its floorplan and its source return. The crossings of the supply and temperature ranges were run with `make crossings` on the schematic array and are recorded in doc/crossings.rst; they were not run again on the extracted array.
 
