@@ -431,18 +431,19 @@ and the soft start, and the enable bench has since changed its sequence
    :alt: channel currents, gate and EN against time
 
    Figure 2. Channel currents, gate and EN at tt on the extracted array,
-   from the enable bench (``signoff sim signoff/valsink.toml enable
-   --corner tt``) of commit 3fdc472 on 2026-12-23. The bench printed a
-   power-up peak of 36.2 mA, a start-up time of 16.3 us from the start of
-   the record (the supplies begin to ramp at 1 us) and a settling time of
-   4.76 us after EN rises.
+   from the enable bench in the clean-clone CI run of commit c25d30a on
+   2026-12-24. The bench printed a power-up peak of 24.01 mA, a start-up
+   time of 34.4 us from the start of the record (the supplies begin to
+   ramp at 1 us, and the VDD detector releases the amplifier about 30 us
+   later), and a settling time of 4.76 us after EN rises.
 
-In that run the amplifier's first stage saturated while VDD ramped, and
-both channels rose to the clamp for a few microseconds after VDD was
-final. The VDD detector of section 6.2 now holds the amplifier off until
-VDD has settled, so power-up reaches it as an EN step. The row
-softstart_peak holds the peak at most 1% above final at every corner, and
-powerup_peak still holds it below 40 mA.
+In the first design the amplifier's first stage saturated while VDD
+ramped, and both channels rose to the clamp for a few microseconds after
+VDD was final (36.2 mA in the enable run of commit 3fdc472). The VDD
+detector of section 6.2 now holds the amplifier off until VDD has settled,
+so power-up reaches it as an EN step. The row softstart_peak holds the peak
+at most 1% above final at every corner, and powerup_peak still holds it
+below 40 mA.
 
 5.3 Model curves
 ----------------
@@ -687,6 +688,15 @@ run report.
      - SOFT high, EN step to 10% of final, pins at 1.5 V
      - at most 50 us
 
+Figure 8 shows LED1 at an EN step with SOFT low and with SOFT high.
+
+.. figure:: plots/softstart.png
+   :alt: LED1 current against time from the EN edge at both SOFT levels
+
+   Figure 8. LED1 current at tt on the extracted array, from the enable
+   bench (SOFT low) and the ramp bench (SOFT high, LED pins at 1.5 V) in the
+   clean-clone CI run of commit c25d30a on 2026-12-24.
+
 6.4 Open-LED detection
 ----------------------
 
@@ -844,6 +854,17 @@ figures are in section 4, which is generated from a signoff run report.
      - stb
      - loop with LED1 open and LED2 near 0.7 V
      - at least 45 deg
+
+Figure 9 shows string 1 opened in 20 ns at 1 us and reconnected at 53 us,
+with OPEN1 and the other channel.
+
+.. figure:: plots/open.png
+   :alt: channel currents and OPEN1 against time
+
+   Figure 9. LED1 and LED2 currents, measured in each string's supply, and
+   OPEN1 at tt on the extracted array, from the open bench in the
+   clean-clone CI run of commit c25d30a on 2026-12-24. The opened string's
+   cable rings for a few microseconds after the break.
 
 7 Test mode
 ===========
