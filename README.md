@@ -188,7 +188,7 @@ The tools are ngspice 45, Yosys (with its built-in read_slang), Icarus Verilog, 
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the controller and runs the whole-circuit op bench at tt on the schematic netlists (`signoff sim signoff/valsink.toml op --corner tt --schematic`, about two minutes), keeping signoff's output in build/logs/op_tt.log and printing both channel currents, or the log's tail and a non-zero exit on failure. Sign-off (`make test`) runs the same bench on the extracted array |
+| `make` | synthesises the controller and runs the whole-circuit op bench at tt on the schematic netlists (`signoff sim signoff/valsink.toml op --corner tt --schematic`, three operating points), keeping signoff's output in build/logs/op_tt.log and printing both channel currents, or the log's tail and a non-zero exit on failure. Sign-off (`make test`) runs the same bench on the extracted array |
 | `make func` | the same for the function bench at tt, with the controller's cells in the transient (log in build/logs/func_tt.log) |
 | `make layout` | draws the mirror array in Magic and writes build/layout/ (GDS, .mag and the geometry record) |
 | `make crossings` | runs each block's shortest bench and the whole-circuit op, dc_led, dc_vdd and stb at the four crossings, outside CI |
@@ -198,7 +198,7 @@ The tools are ngspice 45, Yosys (with its built-in read_slang), Icarus Verilog, 
 | `make test` | unit tests of the bench scripts and the netlist writer, the layout, then `signoff run` on every configuration in signoff/, side by side |
 | `.ci/run` | installs make and Python where missing, then `make clean`, `make` and `make test` |
 
-`.ci/run` of commit b47fbc2 took 1307 s of wall time and 7184 s of CPU time (user and system of every finished child, printed by `.ci/run`) on 8 cores in a clean clone with an empty HOME, with the two configurations side by side, and both ended SIGNOFF PASS. The run of commit 69c02b6 before it took 1368 s and 7206 s. The CPU time is what bounds CI on a smaller machine: 7184 s (120 minutes of one core) spread over 2 cores is at least 60 minutes of wall time, against the 120 minutes at which CI stops. Commits 22230ce and 72148c9, which differ only in comments, took 1370 and 1613 s of wall time and 7121 and 8343 s of CPU time on this machine, so the figures move by about 15% from run to run (design note 19).
+The clean-clone `.ci/run` of commit c25d30a took about 52 minutes of wall time on 8 cores with an empty HOME (started 06:05, ended 06:57 UTC on 2026-12-24), against the aim of 30 minutes. It ended SIGNOFF FAIL for valsink and PASS for valsink_array, so it stopped before printing its CPU time; the failures are the rows now in `signoff/pending`. The later commits, which add those pending rows, the shifter rows' reasons and documents, have not been run through `.ci/run`. Before the soft start and the open-LED detectors, the run of commit b47fbc2 took 1307 s of wall time and 7184 s of CPU time. The whole-circuit transients of the new functions (enable, open, ramp) and the slower operating points (design note 31) account for the growth; on a 2-core machine the run would approach the 120 minutes at which CI stops.
 
 ### 4.1 Controller netlist in the whole-circuit benches
 
