@@ -198,7 +198,7 @@ The tools are ngspice 45, Yosys (with its built-in read_slang), Icarus Verilog, 
 | `make test` | unit tests of the bench scripts and the netlist writer, the layout, then `signoff run` on every configuration in signoff/, side by side |
 | `.ci/run` | installs make and Python where missing, then `make clean`, `make` and `make test` |
 
-The clean-clone `.ci/run` of commit c25d30a took about 52 minutes of wall time on 8 cores with an empty HOME (started 06:05, ended 06:57 UTC on 2026-12-24), against the aim of 30 minutes. It ended SIGNOFF FAIL for valsink and PASS for valsink_array, so it stopped before printing its CPU time; the failures are the rows now in `signoff/pending`. The later commits, which add those pending rows, the shifter rows' reasons and documents, have not been run through `.ci/run`. Before the soft start and the open-LED detectors, the run of commit b47fbc2 took 1307 s of wall time and 7184 s of CPU time. The whole-circuit transients of the new functions (enable, open, ramp) and the slower operating points (design note 31) account for the growth; on a 2-core machine the run would approach the 120 minutes at which CI stops.
+The clean-clone `.ci/run` of commit c25d30a took about 52 minutes of wall time on 8 cores with an empty HOME (started 06:05, ended 06:57 UTC on 2026-12-24), against the aim of 30 minutes. It ended SIGNOFF FAIL for valsink and PASS for valsink_array, so it stopped before printing its CPU time; the failures are the rows now in `signoff/pending`. The later commits, which add those pending rows, the shifter rows' reasons and documents, have not been run through `.ci/run`. Before the soft start and the open-LED detectors, the run of commit b47fbc2 took 1307 s of wall time and 7184 s of CPU time. The whole-circuit transients of the new functions (enable, open, ramp) and the slower operating points (design note 31) account for most of the growth. No run was made on a 2-core machine, where the same work takes longer and CI stops at 120 minutes.
 
 ### 4.1 Controller netlist in the whole-circuit benches
 
