@@ -8,11 +8,15 @@ The search runs at 27 C and VDD = 3.3 V with both LED pins forced to 1.5 V,
 and picks the code whose LED1 plus LED2 current lies nearest 48 mA. The
 chosen code is then measured at the temperature and VDD that signoff sets,
 with the pins at 0.7 V and at 3.6 V. The controller is held in reset, so
-every step is an operating point.
+every step is an operating point. The points of one corner share one
+search, as one part is trimmed once.
 
 Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR (from signoff).
 """
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -108,7 +112,12 @@ def retarget(header, temp, vdd):
 
 
 def channel_deck(header_path, netlist_path, code, pins):
-    """Deck that prints both channel currents (mA) at each LED pin voltage."""
+    """Deck that prints both channel currents (mA) at each LED pin voltage.
+
+    One pin voltage is one operating point. Several are read from one DC
+    sweep of the pin from the lowest to the highest, in ten steps, so that
+    only its first point is solved from scratch.
+    """
     lines = [
         "trim step: both channels with the LED pins forced",
         f".include {header_path}",
@@ -129,15 +138,28 @@ def channel_deck(header_path, netlist_path, code, pins):
         "Ratest  atest 0 100meg",
         ".control",
     ]
-    for index, pin in enumerate(pins):
+    if len(pins) == 1:
         lines += [
-            f"alter vled dc = {pin}",
             "op",
-            f"let current1 = i(vmeter1) * 1000",
-            f"let current2 = i(vmeter2) * 1000",
-            f'echo "channel1_{index} = $&current1"',
-            f'echo "channel2_{index} = $&current2"',
+            "let current1 = i(vmeter1) * 1000",
+            "let current2 = i(vmeter2) * 1000",
+            'echo "channel1_0 = $&current1"',
+            'echo "channel2_0 = $&current2"',
         ]
+    else:
+        low, high = min(pins), max(pins)
+        if high <= low:
+            raise TrimError(f"pin voltages must differ: {pins}")
+        lines.append(f"dc vled {low} {high} {(high - low) / 10:.6g}")
+        for index, pin in enumerate(pins):
+            lines += [
+                f"meas dc current1 find i(vmeter1) at = {pin}",
+                f"meas dc current2 find i(vmeter2) at = {pin}",
+                "let current1 = current1 * 1000",
+                "let current2 = current2 * 1000",
+                f'echo "channel1_{index} = $&current1"',
+                f'echo "channel2_{index} = $&current2"',
+            ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -176,6 +198,60 @@ def simulate(folder, name, deck):
 
 
 # ============================================================================
+# One trim for each part
+# ============================================================================
+
+def search_key(header_path, netlist_path):
+    """Digest of the trim header and the netlist: equal for one corner."""
+    digest = hashlib.sha256()
+    for path in (header_path, netlist_path):
+        with open(path, "rb") as handle:
+            digest.update(handle.read())
+        digest.update(b"\0")
+    return digest.hexdigest()[:16]
+
+
+def read_search(path):
+    """(code, {code: current}) from a stored search, or None if there is none."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        return None
+    try:
+        record = json.loads(text)
+        known = {int(code): float(value) for code, value in record["known"].items()}
+        code = int(record["code"])
+    except (ValueError, KeyError, TypeError, AttributeError):
+        raise TrimError(f"{path}: stored search is garbled")
+    if code not in known:
+        raise TrimError(f"{path}: stored code {code} was never read")
+    return code, known
+
+
+def shared_search(folder, header_path, netlist_path, evaluate):
+    """The search, run once for all the points of one corner.
+
+    The tester trims a part once, at 27 C, and every temperature and VDD
+    point of that corner then reads the same part. Points of one corner
+    share the search through a record beside their folders; the first to
+    take the lock runs it, the others wait and read it.
+    """
+    key = search_key(header_path, netlist_path)
+    record = os.path.join(os.path.dirname(os.path.abspath(folder)), f".trim_search_{key}.json")
+    with open(record + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        stored = read_search(record)
+        if stored is not None:
+            return stored
+        code, known = search(evaluate)
+        with open(record + ".part", "w") as handle:
+            json.dump({"code": code, "known": known}, handle)
+        os.replace(record + ".part", record)
+    return code, known
+
+
+# ============================================================================
 # Bench
 # ============================================================================
 
@@ -199,7 +275,7 @@ def main():
                               channel_deck(trim_header, netlist_path, code, [TRIM_PIN]))
             return sum(parse_currents(output, 1)[0])
 
-        code, known = search(evaluate)
+        code, known = shared_search(folder, trim_header, netlist_path, evaluate)
         pins = [0.7, 3.6]
         output = simulate(folder, "trimmed",
                           channel_deck(header_path, netlist_path, code, pins))

@@ -2,6 +2,8 @@
 # test_trim.py    unit tests of the trim search
 # ----------------------------------------------------------------------------
 import os
+import shutil
+import tempfile
 import sys
 import unittest
 
@@ -95,6 +97,81 @@ class Decks(unittest.TestCase):
             self.assertNotEqual(trim.main(), 0)
         finally:
             os.environ.update(saved)
+
+
+class SharedSearch(unittest.TestCase):
+
+    def setUp(self):
+        self.root = tempfile.mkdtemp()
+        self.header = os.path.join(self.root, "header.spice")
+        self.netlist = os.path.join(self.root, "cells.spice")
+        for path, text in ((self.header, HEADER), (self.netlist, "* cells\n")):
+            with open(path, "w") as handle:
+                handle.write(text)
+        self.readings = []
+
+    def tearDown(self):
+        shutil.rmtree(self.root)
+
+    def evaluate(self, code):
+        self.readings.append(code)
+        return 40.1 + 0.6 * code
+
+    def point(self, name):
+        folder = os.path.join(self.root, name)
+        os.makedirs(folder, exist_ok=True)
+        return folder
+
+    def test_second_point_reads_the_first_search(self):
+        first = trim.shared_search(self.point("tt_temp_90"), self.header, self.netlist, self.evaluate)
+        count = len(self.readings)
+        second = trim.shared_search(self.point("tt_temp_-20"), self.header, self.netlist, self.evaluate)
+        self.assertEqual(first, second)
+        self.assertEqual(first[0], 13)
+        self.assertEqual(len(self.readings), count)
+
+    def test_other_netlist_searches_again(self):
+        trim.shared_search(self.point("a"), self.header, self.netlist, self.evaluate)
+        count = len(self.readings)
+        with open(self.netlist, "a") as handle:
+            handle.write("* patched\n")
+        trim.shared_search(self.point("b"), self.header, self.netlist, self.evaluate)
+        self.assertGreater(len(self.readings), count)
+
+    def test_garbled_record_fails(self):
+        key = trim.search_key(self.header, self.netlist)
+        with open(os.path.join(self.root, f".trim_search_{key}.json"), "w") as handle:
+            handle.write("{not json")
+        with self.assertRaises(trim.TrimError):
+            trim.shared_search(self.point("a"), self.header, self.netlist, self.evaluate)
+
+    def test_record_with_unread_code_fails(self):
+        key = trim.search_key(self.header, self.netlist)
+        with open(os.path.join(self.root, f".trim_search_{key}.json"), "w") as handle:
+            handle.write('{"code": 5, "known": {"16": 49.7}}')
+        with self.assertRaises(trim.TrimError):
+            trim.shared_search(self.point("a"), self.header, self.netlist, self.evaluate)
+
+
+class SweepDeck(unittest.TestCase):
+
+    def test_one_pin_is_an_operating_point(self):
+        deck = trim.channel_deck("h.spice", "n.spice", 16, [1.5])
+        self.assertIn("\nop\n", deck)
+        self.assertNotIn("dc vled", deck)
+
+    def test_two_pins_read_from_one_sweep(self):
+        deck = trim.channel_deck("h.spice", "n.spice", 16, [3.6, 0.7])
+        self.assertIn("dc vled 0.7 3.6 0.29\n", deck)
+        self.assertNotIn("\nop\n", deck)
+        first = deck.index("find i(vmeter1) at = 3.6")
+        second = deck.index("find i(vmeter1) at = 0.7")
+        self.assertLess(first, deck.index('echo "channel1_0'))
+        self.assertLess(deck.index('echo "channel1_0'), second)
+
+    def test_equal_pins_fail(self):
+        with self.assertRaises(trim.TrimError):
+            trim.channel_deck("h.spice", "n.spice", 16, [1.5, 1.5])
 
 
 if __name__ == "__main__":
