@@ -11,30 +11,50 @@ Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
 * ============================================================================
 * LED strings
 * ============================================================================
-* String 1 is broken at the pin by a relay of 1 S closed and 1 nS open,
-* set by a PWL in siemens. It opens over 20 ns at 1 us and closes over
-* 20 ns at 53 us. The run ends 30 us later, so a release slower than that
-* fails its measure.
+* String 1 breaks at its supply end, as an LED that fails open or a string
+* unplugged at its supply would, so the cable and the LED junction stay on
+* the pin and the channel loads them. A break at the pin leaves them as a
+* lossless LC that rings for microseconds outside the chip.
+* The break is a contact whose conductance a PWL sets in decades, 1 S closed
+* and 1 nS open. It opens at 1 us and closes at 53 us, each time over 100 ns,
+* and moves at 20 ns a decade between 1 S and 10 kOhm, so the string current
+* changes over about 30 ns and the cable's current dies in the contact
+* without a kick. The run ends 30 us after the reconnection, so a release
+* slower than that fails its measure.
 * LED supply for 1.5 V at the pins: the forward voltage at 24 mA and this
 * temperature plus 1.5 V
 Bsupply  supply   0 V = v(forward) + 1.5
 Vmeter1  supply   supply1 0
 Vmeter2  supply   supply2 0
-Xled1    supply1  string1 led_load
+Bcontact supply1  anode1  I = v(supply1, anode1) * pow(10, v(contact))
+Xled1    anode1   led1    led_load
 Xled2    supply2  led2    led_load
-Brelay   string1  led1    I = v(string1, led1) * (v(relay) + 1e-9)
-Vrelay   relay    0 PWL(0 1 1u 1 1.02u 0 53u 0 53.02u 1)
+Vcontact contact  0 PWL(0 0 1u 0 1.08u -4 1.1u -9 53u -9 53.02u -4 53.1u 0)
 Iforward 0 forward 24m
 Dforward forward  0 led_white
 Ratest   atest    0 100meg
 
 .control
-tran 20n 83u 0 50n
+* The events set their own steps, so the ceiling only spaces the quiet
+* stretches between them.
+tran 20n 83u 0 250n
 
 let i1 = i(vmeter1)
 let i2 = i(vmeter2)
 meas tran reference1 avg i1 from=0.5u to=1u
 meas tran reference2 avg i2 from=0.5u to=1u
+
+* string current edges, 90 to 10% of its current before the opening
+let high = reference1 * 0.9
+let low = reference1 * 0.1
+meas tran fall_start when i1 = $&high fall = 1
+meas tran fall_end when i1 = $&low fall = 1
+meas tran rise_start when i1 = $&low rise = 1
+meas tran rise_end when i1 = $&high rise = 1
+let open_fall = (fall_end - fall_start) * 1e9
+let reconnect_rise = (rise_end - rise_start) * 1e9
+echo "open_fall_ns = $&open_fall"
+echo "reconnect_rise_ns = $&reconnect_rise"
 
 * flag after the opening and after the reconnection
 let half = vecmax(v(vddd)) / 2
