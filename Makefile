@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all op func unit layout test crossings unit-sigma clean
+.PHONY: all op func guess unit layout test crossings unit-sigma clean
 
 all: op
 
@@ -38,6 +38,13 @@ op: tmc
 
 func: tmc
 	$(call typical_run,func)
+
+# Operating-point guess files of the whole-circuit decks, from the op bench.
+# They only speed the first Newton passes, so a stale file costs time, not
+# accuracy; rerun this after a change of a block's nodes.
+guess: op
+	$(PYTHON) bench/guess.py build/signoff/valsink.sim.op/spec/op/tt/op_nodes.txt \
+	    "$$(git rev-parse --short HEAD)"
 
 # ============================================================================
 # Checks

@@ -3,6 +3,7 @@ func: whole circuit with the controller, every mux state, tester instruments on 
 .include fixture.spice
 .include tester_sequence.spice
 .include ../spice/valsink.spice
+.include guess_valsink.spice
 
 Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
 +    trim4 tck tdi rst_n open1 open2 valsink

@@ -2,6 +2,7 @@ mismatch: channel mismatch and replica current at ATEST, REPLICA state
 .param code=16 enable=1
 .include fixture.spice
 .include ../spice/valsink.spice
+.include guess_core.spice
 
 * The core alone, with REPLICA selected by a static level as the controller
 * leaves it, so that one operating point reads both channels and the

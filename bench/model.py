@@ -410,12 +410,11 @@ def circuit_deck(header_path, netlist_path, points):
     lines = deck_start("model point: whole circuit with the LED pins forced",
                        header_path, netlist_path)
     lines += [
-        # plain Newton ended in NaN in a controller flip-flop at ss and -20 C
-        ".option noopiter",
         f".param code={points[0][0]} enable=1",
         f".include {ROOT}/bench/fixture.spice",
         f".include {ROOT}/bench/idle_controller.spice",
         f".include {ROOT}/spice/valsink.spice",
+        f".include {ROOT}/bench/guess_valsink.spice",
         "Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3",
         "+    trim4 tck tdi rst_n open1 open2 valsink",
         f"Vled    led 0 {points[0][1]}",

@@ -3,6 +3,7 @@ op: operating point at mid code, both channels on the LED load model
 .include fixture.spice
 .include idle_controller.spice
 .include ../spice/valsink.spice
+.include guess_valsink.spice
 .include ../tests/cases/led_load.spice
 
 Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
@@ -47,5 +48,9 @@ echo "iset_ma = $&iset"
 echo "offset_pct = $&offset"
 let led1_v = v(led1)
 echo "led1_v = $&led1_v"
+
+* node voltages for bench/guess.py
+set width = 300
+print all > op_nodes.txt
 .endc
 .end

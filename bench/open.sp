@@ -3,6 +3,7 @@ open: LED1 string opens and is reconnected, flag and the other channel
 .include fixture.spice
 .include idle_controller.spice
 .include ../spice/valsink.spice
+.include guess_valsink.spice
 .include ../tests/cases/led_load.spice
 
 Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3

@@ -122,14 +122,11 @@ def channel_deck(header_path, netlist_path, code, pins):
         "trim step: both channels with the LED pins forced",
         f".include {header_path}",
         f".include {netlist_path}",
-        # The first plain Newton pass ended in NaN in a flip-flop of the
-        # controller at ss and -20 C, so the operating point starts with
-        # gmin stepping.
-        ".option noopiter",
         f".param code={code} enable=1",
         f".include {ROOT}/bench/fixture.spice",
         f".include {ROOT}/bench/idle_controller.spice",
         f".include {ROOT}/spice/valsink.spice",
+        f".include {ROOT}/bench/guess_valsink.spice",
         "Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3",
         "+    trim4 tck tdi rst_n open1 open2 valsink",
         f"Vled    led 0 {pins[0]}",
