@@ -1,5 +1,8 @@
 enable: power-up and EN steps at both SOFT levels, LED pins near 3.6 V
-.param code=16
+* ----------------------------------------------------------------------------
+* enable.sp    power-up and EN steps, both SOFT levels
+* ----------------------------------------------------------------------------
+.param code=16 soft_start=0 en_start=1 en_end=0 step_time=45u
 .include idle_controller.spice
 .include ../spice/valsink.spice
 .include ../tests/cases/led_load.spice
@@ -10,18 +13,23 @@ Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
 * ============================================================================
 * Supplies ramp together over 10 us from 1 us
 * ============================================================================
+* The ramps are smooth steps with continuous slope and curvature, as a real
+* supply's. A ramp with a slope step rang the LED cable at 14 MHz while the
+* LED was off, and the simulator followed that ringing in 1 ns steps.
+.func smooth(x) {x*x*x*(10 - 15*x + 6*x*x)}
+.func powered(t) {smooth(min(max((t - 1u) / 10u, 0), 1))}
+
 * The LED supply follows VDD, so a pin never stands above 3.6 V while VDD
 * is absent. It is the LED's forward voltage at 24 mA and this temperature
 * plus 3.6 V, scaled by the ramp.
-Vdd      vdd      0 PWL(0 0 1u 0 11u {vdd})
-Vddd     vddd     0 PWL(0 0 1u 0 11u {vddd})
+Bvdd     vdd      0 V = {vdd} * powered(time)
+Bvddd    vddd     0 V = {vddd} * powered(time)
 Vref     vdd      vref_force 0.6
 Rref     vref_force vref 10
 Ibias    vdd      ibias 10u
-Vramp    ramp     0 PWL(0 0 1u 0 11u 1)
 Iforward 0 forward 24m
 Dforward forward  0 led_white
-Bsupply  supply   0 V = (v(forward) + 3.6) * v(ramp)
+Bsupply  supply   0 V = (v(forward) + 3.6) * powered(time)
 Vmeter1  supply   supply1 0
 Vmeter2  supply   supply2 0
 Xled1    supply1  led1 led_load
@@ -31,13 +39,12 @@ Ratest   atest    0 100meg
 * ============================================================================
 * Tester pins
 * ============================================================================
-* SOFT low: power-up, EN low at 60 us and high at 70 us. SOFT rises at
-* 85 us, EN falls at 90 us and rises at 100 us into a ramp, which is
-* followed to 10% of final.
-Ven      en_force 0 PWL(0 0 1u 0 11u {vddd} 60u {vddd} 60.01u 0 70u 0
-+                       70.01u {vddd} 90u {vddd} 90.01u 0 100u 0 100.01u {vddd})
+* EN starts with VDDD (en_start = 1) or stays low, and takes en_end at
+* step_time, once the VDD detector's delay has passed at every corner.
+Ven      en_force 0 PWL(0 0 1u 0 11u {vddd*en_start} {step_time} {vddd*en_start}
++                       {step_time + 10n} {vddd*en_end})
 Ren      en_force en 1k
-Vsoft    soft_force 0 PWL(0 0 85u 0 85.01u {vddd})
+Vsoft    soft_force 0 PWL(0 0 1u 0 11u {vddd*soft_start})
 Rsoft    soft_force soft 1k
 Csoft    soft     0 10p
 Vtrim4   trim4_force 0 PWL(0 0 1u 0 11u {vddd})
@@ -51,36 +58,69 @@ Copen1   open1 0 2p
 Ropen2   open2 0 100k
 Copen2   open2 0 2p
 
+.save v(en) v(xdut.xcore.en_ok) i(vmeter1) i(vmeter2) v(open1) v(open2)
++     v(xdut.gate) v(led1) v(vdd) v(xdut.xcore.vcasc)
++     v(xdut.xcore.xarray.xa1_nc) v(xdut.xcore.xarray.xa1_nm)
+
 .control
-tran 20n 155u 0 200n
-
-* largest voltage across any device of one channel unit
-let stack_max = 0
-let d = v(led1)
-let c = v(xdut.xcore.xarray.xa1_nc)
-let m = v(xdut.xcore.xarray.xa1_nm)
-let g = v(xdut.gate)
-let k = v(xdut.xcore.vcasc)
-let s = v(vdd)
-foreach pair d-c d-s s-c c-m c-k k-m m g-m g
-  let across = vecmax(abs($pair))
-  if across > stack_max
-    let stack_max = across
-  end
-end
-echo "stack_max_v = $&stack_max"
-
 set wr_singlescale
 set wr_vecnames
-let en = v(en)
-let en_ok = v(xdut.xcore.en_ok)
-let i1 = i(vmeter1)
-let i2 = i(vmeter2)
-let flag1 = v(open1)
-let flag2 = v(open2)
-wrdata enable.txt en en_ok i1 i2 flag1 flag2
-let gate = v(xdut.gate)
-wrdata enable_gate.txt gate
+set stack_max = 0
+
+* ============================================================================
+* Cases
+* ============================================================================
+* powerup   SOFT low, power-up with EN high, EN falls from full current
+* step      SOFT low, power-up with EN low, EN rises
+* soft      SOFT high, power-up with EN high, to 10% of final
+* soft_step SOFT high, power-up with EN low, EN rises, to 10% of final
+* The EN edge comes after the VDD detector's delay at every corner, so each
+* EN rise meets a settled VDD with no fall ahead of it.
+set records = ( enable enable_step enable_soft enable_soft_step )
+set softs   = ( 0      0           1           1 )
+set starts  = ( 1      0           1           0 )
+set ends    = ( 0      1           1           1 )
+set steps   = ( 45u    40u         40u         40u )
+set stops   = ( 55u    55u         80u         85u )
+
+foreach run 1 2 3 4
+  alterparam soft_start = $softs[$run]
+  alterparam en_start = $starts[$run]
+  alterparam en_end = $ends[$run]
+  alterparam step_time = $steps[$run]
+  reset
+  tran 20n $stops[$run] 0 200n
+  let points = length(time)
+  echo "$records[$run]: SOFT $softs[$run], EN $starts[$run] to $ends[$run] at $steps[$run], $&points time points"
+
+  let en = v(en)
+  let en_ok = v(xdut.xcore.en_ok)
+  let i1 = i(vmeter1)
+  let i2 = i(vmeter2)
+  let flag1 = v(open1)
+  let flag2 = v(open2)
+  wrdata $records[$run].txt en en_ok i1 i2 flag1 flag2
+  if $run = 1
+    let gate = v(xdut.gate)
+    wrdata enable_gate.txt gate
+  end
+
+  * largest voltage across any device of one channel unit
+  let pin = v(led1)
+  let cascode = v(xdut.xcore.xarray.xa1_nc)
+  let middle = v(xdut.xcore.xarray.xa1_nm)
+  let gate = v(xdut.gate)
+  let bias = v(xdut.xcore.vcasc)
+  let rail = v(vdd)
+  foreach pair pin-cascode pin-rail rail-cascode cascode-middle cascode-bias bias-middle middle gate-middle gate
+    let across = vecmax(abs($pair))
+    if across > $stack_max
+      set stack_max = "$&across"
+    end
+  end
+  rusage time
+end
+echo "stack_max_v = $stack_max"
 
 .endc
 .end

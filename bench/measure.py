@@ -237,66 +237,89 @@ def flag_count(tables, threshold):
                for _, sense in edges(table["time"], table[name], threshold))
 
 
+def enable_step(table, record):
+    """Time of the EN rise of a record that powers up with EN low. The
+    internal enable must follow it within a microsecond, or the VDD
+    detector still held the enable and the step is a power-up."""
+    logic = 0.5 * max(table["en"])
+    rising = first_edge(table, "en", logic, 1, table["time"][0])
+    enabled = first_edge(table, "en_ok", 0.5 * max(table["en_ok"]), 1, table["time"][0])
+    if not rising <= enabled <= rising + 1e-6:
+        raise MeasureError(f"{record}: the internal enable rises at {enabled * 1e6:g} us, "
+                           f"not at the EN step at {rising * 1e6:g} us")
+    return rising
+
+
 def enable(folder):
     """Power-up and EN steps at both SOFT levels.
 
-    enable.txt is power-up with EN high and SOFT low, an EN step with SOFT
-    low (EN falls, then rises), and an EN step into a ramp with SOFT high
-    (EN falls and rises again). Every figure is the worst of both channels.
+    enable.txt            SOFT low, power-up with EN high, then EN falls
+    enable_step.txt       SOFT low, power-up with EN low, then EN rises
+    enable_soft.txt       SOFT high, power-up with EN high, to 10% of final
+    enable_soft_step.txt  SOFT high, power-up with EN low, then EN rises,
+                          to 10% of final
+    Every figure is the worst of both channels.
 
-    peak_ma     largest current from power-up until EN first falls
-    start_us    from the record's start until within 5% of the value before
-                EN first falls
-    settle_us   from the SOFT low EN step until within 2% of the value before
-                EN falls again (last exit from the band)
-    powerup_settle_us  the same from the internal enable at power-up
-    peak_pct    largest current over final in any case, in percent; final is
-                the settled value of the SOFT low EN step
-    delay_us    from the EN step until 10% of final, SOFT high
-    false_flags rising edges of either OPEN flag
+    peak_ma     largest current at either power-up with EN high
+    start_us    from the start of enable.txt until within 5% of the value
+                before EN falls
+    settle_us   from the SOFT low EN rise until within 2% of the record's
+                last value (last exit from the band)
+    powerup_settle_us  from the internal enable at power-up until within 2%
+                of the value before EN falls
+    peak_pct    largest current over final in any record, in percent; final
+                is the settled value of the SOFT low EN step, and of the
+                power-up itself for enable.txt, which is read until EN falls
+    delay_us    from the EN rise, or the internal enable at power-up, until
+                10% of final, SOFT high
+    false_flags rising edges of either OPEN flag in every record
     """
-    run = read_record(os.path.join(folder, "enable.txt"))
+    runs = {name: read_record(os.path.join(folder, f"{name}.txt"))
+            for name in ("enable", "enable_step", "enable_soft", "enable_soft_step")}
+    run, step, soft, soft_step = runs.values()
+    logic = 0.5 * max(max(table["en"]) for table in runs.values())
+
     time = run["time"]
-    logic = 0.5 * max(run["en"])
-    enable_level = 0.5 * max(run["en_ok"])
+    falling = first_edge(run, "en", 0.5 * max(run["en"]), -1, time[0])
+    enabled = first_edge(run, "en_ok", 0.5 * max(run["en_ok"]), 1, time[0])
+    if enabled > falling:
+        raise MeasureError("enable.txt: the internal enable rises only after EN falls")
+    rising = enable_step(step, "enable_step.txt")
+    soft_rising = enable_step(soft_step, "enable_soft_step.txt")
+    soft_enabled = first_edge(soft, "en_ok", 0.5 * max(soft["en_ok"]), 1, soft["time"][0])
 
-    falling_0 = first_edge(run, "en", logic, -1, time[0])
-    rising_0 = first_edge(run, "en", logic, 1, falling_0)
-    falling_1 = first_edge(run, "en", logic, -1, rising_0)
-    rising_1 = first_edge(run, "en", logic, 1, falling_1)
-    enabled = first_edge(run, "en_ok", enable_level, 1, time[0])
-    if enabled > falling_0:
-        raise MeasureError("the internal enable rises only after EN falls")
-
-    peak = worst([max(window_values(run, channel, time[0], falling_0)) for channel in CHANNELS])
+    peak = worst([max(window_values(table, channel, table["time"][0], stop))
+                  for table, stop in ((run, falling), (soft, soft["time"][-1] + 1))
+                  for channel in CHANNELS])
     print(f"peak_ma = {peak * 1e3:.4f}")
 
-    windows = {"start_us": (time[0], falling_0, 0.05),
-               "settle_us": (rising_0, falling_1, 0.02),
-               "powerup_settle_us": (enabled, falling_0, 0.02)}
-    for figure, (start, stop, band) in windows.items():
-        values = [settle_time(time, run[channel], start, stop, band) * 1e6
+    windows = {"start_us": (run, time[0], falling, 0.05),
+               "settle_us": (step, rising, step["time"][-1] + 1, 0.02),
+               "powerup_settle_us": (run, enabled, falling, 0.02)}
+    for figure, (table, start, stop, band) in windows.items():
+        values = [settle_time(table["time"], table[channel], start, stop, band) * 1e6
                   for channel in CHANNELS]
         print(f"{figure} = {worst(values):.4f}")
 
-    finals = {channel: window_values(run, channel, rising_0, falling_1)[-1]
-              for channel in CHANNELS}
-    if min(finals.values()) <= 0:
-        raise MeasureError("a channel carries no current before EN falls again")
-    powerup_finals = {channel: window_values(run, channel, time[0], falling_0)[-1]
+    finals = {channel: step[channel][-1] for channel in CHANNELS}
+    powerup_finals = {channel: window_values(run, channel, time[0], falling)[-1]
                       for channel in CHANNELS}
-    cases = [(run, time[0], falling_0, powerup_finals),
-             (run, rising_0, falling_1, finals),
-             (run, rising_1, time[-1] + 1, finals)]
-    over = worst([(max(window_values(table, channel, start, stop)) / final[channel] - 1) * 100
-                  for table, start, stop, final in cases for channel in CHANNELS])
+    if min(finals.values()) <= 0 or min(powerup_finals.values()) <= 0:
+        raise MeasureError("a channel carries no current after its SOFT low start")
+    cases = [(run, falling, powerup_finals), (step, None, finals), (soft, None, finals),
+             (soft_step, None, finals)]
+    over = worst([(max(window_values(table, channel, table["time"][0],
+                                     stop if stop else table["time"][-1] + 1))
+                   / final[channel] - 1) * 100
+                  for table, stop, final in cases for channel in CHANNELS])
     print(f"peak_pct = {over:.4f}")
 
-    delays = [first_reach(run, channel, 0.1 * finals[channel], rising_1) - rising_1
+    delays = [first_reach(table, channel, 0.1 * finals[channel], start) - start
+              for table, start in ((soft, soft_enabled), (soft_step, soft_rising))
               for channel in CHANNELS]
     print(f"delay_us = {worst(delays) * 1e6:.4f}")
 
-    print(f"false_flags = {flag_count([run], logic)}")
+    print(f"false_flags = {flag_count(runs.values(), logic)}")
 
 
 def read_finals(path):

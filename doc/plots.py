@@ -190,23 +190,16 @@ def columns(path, names):
 def softstart_record(enable_folder, ramp_folder):
     """SOFT low: the EN step of the enable bench from 2 us ahead of its rising
     edge. SOFT high: the ramp bench's EN step. Times from each EN edge."""
-    enable = columns(os.path.join(enable_folder, "enable.txt"), ("time", "en", "i1"))
+    enable = columns(os.path.join(enable_folder, "enable_step.txt"), ("time", "en", "i1"))
     ramp = columns(os.path.join(ramp_folder, "ramp.txt"), ("time", "en", "i1"))
     result = {}
-    for name, table in (("low", enable), ("high", ramp)):
+    for name, table, record in (("low", enable, "enable_step.txt"), ("high", ramp, "ramp.txt")):
         steps = measure.edges(table["time"], table["en"], 0.5 * max(table["en"]))
-        if name == "low":
-            falling = [moment for moment, sense in steps if sense < 0]
-            rising = [moment for moment, sense in steps
-                      if sense > 0 and falling and moment > falling[0]]
-            if not rising:
-                raise PlotError("enable.txt has no EN step after power-up")
-            edge, stop = rising[0], rising[0] + 15e-6
-        else:
-            rising = [moment for moment, sense in steps if sense > 0]
-            if not rising:
-                raise PlotError("ramp.txt has no EN step")
-            edge, stop = rising[0], table["time"][-1]
+        rising = [moment for moment, sense in steps if sense > 0]
+        if not rising:
+            raise PlotError(f"{record} has no EN step")
+        edge = rising[0]
+        stop = edge + 15e-6 if name == "low" else table["time"][-1]
         points = [(moment, value) for moment, value in zip(table["time"], table["i1"])
                   if edge - 2e-6 <= moment <= stop]
         result[name] = {"time_us": [(moment - edge) * 1e6 for moment, _ in points],

@@ -34,50 +34,75 @@ def ramp(since, delay, rise):
     return FINAL * min(1.0, max(0.0, (since - delay) / rise))
 
 
-def enable_record(tau_1, tau_2, bumps=(0.0, 0.0), late_spike=0.0, ramp_delays=(5e-6, 5e-6),
-                  flag_pulse=0.0):
-    """First enable run: power-up with the internal enable at 30 us, EN low at
-    80 us and high at 100 us, low at 125 us and high at 135 us into a 150 us
-    ramp, record to 190 us.
+def gaussian(time, centre, width):
+    return math.exp(-((time - centre) / width) ** 2)
 
-    Each channel may carry a 1 us Gaussian bump at 40 us, both a spike at
-    105 us after the SOFT low EN step, and OPEN1 a pulse at 60 us.
+
+def enable_records(taus=(1e-6, 2e-6), bumps=(0.0, 0.0), soft_bump=0.0, late_spike=0.0,
+                   soft_delays=(5e-6, 5e-6), soft_step_delays=(5e-6, 5e-6), flag_pulse=None,
+                   step_lag=0.1e-6):
+    """The four records of the enable bench, each from 0 to 70 us or more.
+
+    enable: EN high, internal enable at 30 us, EN falls at 60 us.
+    enable_step: EN and, step_lag later, the internal enable rise at 40 us;
+    its time constants are 1.5 times taus.
+    enable_soft: EN high, internal enable at 30 us, into a 150 us ramp that
+    starts after soft_delays, to 80 us.
+    enable_soft_step: as enable_step, into a ramp after soft_step_delays,
+    to 90 us.
+    Each channel of enable may carry a 1 us Gaussian bump at 40 us, both
+    channels of enable_soft one at 50 us and of enable_step a spike at 45 us.
+    flag_pulse names the record whose OPEN1 pulses at 50 us.
     """
-    rows = []
-    for step in range(0, 19001):
-        time = step * 10e-9
-        en = 0.0 if 80e-6 <= time < 100e-6 or 125e-6 <= time < 135e-6 else 1.2
-        en_ok = 3.3 if en and time >= 30e-6 else 0.0
-        current = []
-        for channel, tau in enumerate((tau_1, tau_2)):
-            if time < 80e-6:
-                value = exponential(time - 30e-6, tau)
-            elif time < 100e-6:
-                value = 0.0
-            elif time < 125e-6:
-                value = exponential(time - 100e-6, tau)
-            elif time < 135e-6:
-                value = 0.0
+    def current(name, time, channel):
+        tau = taus[channel]
+        if name == "enable":
+            value = exponential(time - 30e-6, tau) if time < 60e-6 else 0.0
+            return value + bumps[channel] * gaussian(time, 40e-6, 1e-6)
+        if name == "enable_step":
+            value = exponential(time - 40e-6, 1.5 * tau)
+            return value + late_spike * gaussian(time, 45e-6, 0.1e-6)
+        if name == "enable_soft":
+            value = ramp(time - 30e-6, soft_delays[channel], 150e-6)
+            return value + soft_bump * gaussian(time, 50e-6, 1e-6)
+        return ramp(time - 40e-6, soft_step_delays[channel], 150e-6)
+
+    records = {}
+    for name, end in (("enable", 70e-6), ("enable_step", 70e-6), ("enable_soft", 80e-6),
+                      ("enable_soft_step", 90e-6)):
+        rows = []
+        for index in range(round(end / 10e-9) + 1):
+            time = index * 10e-9
+            if name in ("enable", "enable_soft"):
+                en = 1.2 if time < 60e-6 or name == "enable_soft" else 0.0
+                en_ok = 3.3 if 30e-6 <= time and en else 0.0
             else:
-                value = ramp(time - 135e-6, ramp_delays[channel], 150e-6)
-            value += bumps[channel] * math.exp(-((time - 40e-6) / 1e-6) ** 2)
-            value += late_spike * math.exp(-((time - 105e-6) / 0.1e-6) ** 2)
-            current.append(value)
-        flag = 1.2 if flag_pulse and 60e-6 <= time < 61e-6 else 0.0
-        rows.append([time, en, en_ok] + current + [flag, 0.0])
-    return rows
+                en = 1.2 if time >= 40e-6 else 0.0
+                en_ok = 3.3 if time >= 40e-6 + step_lag else 0.0
+            flag = 1.2 if flag_pulse == name and 50e-6 <= time < 51e-6 else 0.0
+            rows.append([time, en, en_ok, current(name, time, 0), current(name, time, 1),
+                         flag, 0.0])
+        records[name] = rows
+    return records
 
 
-def write_enable(folder, run):
-    write_table(os.path.join(folder, "enable.txt"), ENABLE_NAMES, run)
+def write_enable(folder, records):
+    for name, rows in records.items():
+        write_table(os.path.join(folder, f"{name}.txt"), ENABLE_NAMES, rows)
 
 
-def enable_figures(run):
+def enable_figures(records):
     with tempfile.TemporaryDirectory() as folder:
-        write_enable(folder, run)
+        write_enable(folder, records)
         output = _capture(measure.enable, folder)
     return {name: float(value) for name, value in
             (line.split(" = ") for line in output.splitlines())}
+
+
+def enable_fails(records):
+    with tempfile.TemporaryDirectory() as folder:
+        write_enable(folder, records)
+        return measure.main(["measure.py", "enable", folder]) == 1
 
 
 class LoopGain(unittest.TestCase):
@@ -187,43 +212,66 @@ class Settling(unittest.TestCase):
 
     def test_enable_worst_channel_both_orders(self):
         for taus in ((1e-6, 2e-6), (2e-6, 1e-6)):
-            figures = enable_figures(enable_record(*taus))
-            self.assertAlmostEqual(figures["start_us"], 30 + 2 * math.log(20), places=1)
-            self.assertAlmostEqual(figures["settle_us"], 2 * math.log(50), places=1)
-            self.assertAlmostEqual(figures["powerup_settle_us"], 2 * math.log(50), places=1)
+            figures = enable_figures(enable_records(taus))
+            self.assertAlmostEqual(figures["start_us"], 30 + 2 * math.log(20), places=2)
+            self.assertAlmostEqual(figures["settle_us"], 3 * math.log(50), places=1)
+            self.assertAlmostEqual(figures["powerup_settle_us"], 2 * math.log(50), places=2)
 
     def test_enable_peak_both_orders(self):
         for bumps in ((0.015, 0.005), (0.005, 0.015)):
-            figures = enable_figures(enable_record(1e-6, 1e-6, bumps))
-            self.assertAlmostEqual(figures["peak_ma"], 39.0, places=1)
+            figures = enable_figures(enable_records(taus=(1e-6, 1e-6), bumps=bumps))
+            self.assertAlmostEqual(figures["peak_ma"], 39.0, places=2)
             self.assertAlmostEqual(figures["peak_pct"], 62.5, places=1)
 
-    def test_enable_peak_ignores_enable_step(self):
-        # a spike after EN rises again is not part of power-up, but it is
-        # over final
-        figures = enable_figures(enable_record(1e-6, 1e-6, late_spike=0.012))
-        self.assertAlmostEqual(figures["peak_ma"], 24.0, places=1)
-        self.assertAlmostEqual(figures["peak_pct"], 100 * (0.5 - math.exp(-5)), places=1)
+    def test_enable_peak_reads_soft_powerup(self):
+        # the ramp stands at 15/150 of final at 50 us
+        figures = enable_figures(enable_records(soft_bump=0.030))
+        self.assertAlmostEqual(figures["peak_ma"], 30.0 + 2.4, places=2)
+        self.assertAlmostEqual(figures["peak_pct"], 100 * (1.25 + 0.1 - 1), places=1)
 
-    def test_soft_delay_both_orders(self):
+    def test_enable_peak_ignores_enable_step(self):
+        # a spike after the EN step is not part of power-up, but it is over
+        # final
+        figures = enable_figures(enable_records(taus=(1e-6, 1e-6), late_spike=0.012))
+        self.assertAlmostEqual(figures["peak_ma"], 24.0, places=2)
+        self.assertAlmostEqual(figures["peak_pct"], 100 * (0.5 - math.exp(-5 / 1.5)), places=1)
+
+    def test_enable_peak_ends_at_fall(self):
+        # the power-up record counts until EN falls at 60 us
+        records = enable_records(taus=(1e-6, 1e-6))
+        for row in records["enable"]:
+            if 60.5e-6 <= row[0] < 61e-6:
+                row[3] = 0.048
+        self.assertAlmostEqual(enable_figures(records)["peak_pct"], 0.0, places=2)
+        for row in records["enable"]:
+            if 45e-6 <= row[0] < 45.5e-6:
+                row[3] = 0.036
+        self.assertAlmostEqual(enable_figures(records)["peak_pct"], 50.0, places=1)
+
+    def test_soft_delay_both_records_both_orders(self):
         # 10% of a 150 us ramp is 15 us after its start
-        for delays in ((5e-6, 20e-6), (20e-6, 5e-6)):
-            figures = enable_figures(enable_record(1e-6, 1e-6, ramp_delays=delays))
+        for soft, soft_step in (((5e-6, 20e-6), (2e-6, 3e-6)), ((20e-6, 5e-6), (2e-6, 3e-6)),
+                                ((2e-6, 3e-6), (5e-6, 20e-6)), ((2e-6, 3e-6), (20e-6, 5e-6))):
+            figures = enable_figures(enable_records(soft_delays=soft, soft_step_delays=soft_step))
             self.assertAlmostEqual(figures["delay_us"], 35.0, places=1)
 
     def test_soft_ramp_that_never_starts_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            write_enable(folder, enable_record(1e-6, 1e-6, ramp_delays=(5e-6, 60e-6)))
-            self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
+        self.assertTrue(enable_fails(enable_records(soft_step_delays=(5e-6, 60e-6))))
+        self.assertTrue(enable_fails(enable_records(soft_delays=(60e-6, 5e-6))))
+
+    def test_step_before_detector_fails(self):
+        self.assertTrue(enable_fails(enable_records(step_lag=3e-6)))
+        self.assertTrue(enable_fails(enable_records(step_lag=-1e-6)))
 
     def test_false_flags_counted(self):
-        self.assertEqual(enable_figures(enable_record(1e-6, 1e-6))["false_flags"], 0)
-        figures = enable_figures(enable_record(1e-6, 1e-6, flag_pulse=1.0))
-        self.assertEqual(figures["false_flags"], 1)
+        self.assertEqual(enable_figures(enable_records())["false_flags"], 0)
+        for name in ("enable", "enable_step", "enable_soft", "enable_soft_step"):
+            figures = enable_figures(enable_records(flag_pulse=name))
+            self.assertEqual(figures["false_flags"], 1)
 
     def test_garbled_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_enable(folder, enable_record(1e-6, 1e-6))
+            write_enable(folder, enable_records())
             with open(os.path.join(CASES, "garbled_enable.txt")) as source, \
                     open(os.path.join(folder, "enable.txt"), "w") as target:
                 target.write(source.read())
@@ -233,12 +281,17 @@ class Settling(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
             self.assertEqual(measure.main(["measure.py", "stb", folder]), 1)
+        records = enable_records()
+        del records["enable_soft"]
+        self.assertTrue(enable_fails(records))
 
     def test_missing_vector_fails(self):
+        records = enable_records()
+        records["enable_step"] = [row[:2] + row[3:] for row in records["enable_step"]]
         with tempfile.TemporaryDirectory() as folder:
-            rows = [row[:2] + row[3:] for row in enable_record(1e-6, 1e-6)]
+            write_enable(folder, records)
             names = [name for name in ENABLE_NAMES if name != "en_ok"]
-            write_table(os.path.join(folder, "enable.txt"), names, rows)
+            write_table(os.path.join(folder, "enable_step.txt"), names, records["enable_step"])
             self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
 
 

@@ -154,12 +154,12 @@ class EnableRecord(unittest.TestCase):
 class SoftStartAndOpen(unittest.TestCase):
 
     def write(self, folder):
-        # enable: EN low from 10 to 20 us; ramp: EN rises at 5 us
-        enable = [[step * 1e-6, 0.0 if 10 <= step < 20 else 1.2, 0.024 if step >= 22 else 0.0]
+        # enable_step: EN rises at 20 us; ramp: EN rises at 5 us
+        enable = [[step * 1e-6, 1.2 if step >= 20 else 0.0, 0.024 if step >= 22 else 0.0]
                   for step in range(0, 40)]
         ramp = [[step * 1e-6, 1.2 if step >= 5 else 0.0, 0.0002 * max(0, step - 5)]
                 for step in range(0, 130)]
-        write_table(os.path.join(folder, "enable.txt"), ["time", "en", "i1"], enable)
+        write_table(os.path.join(folder, "enable_step.txt"), ["time", "en", "i1"], enable)
         write_table(os.path.join(folder, "ramp.txt"), ["time", "en", "i1"], ramp)
 
     def test_times_from_each_edge(self):
