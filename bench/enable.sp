@@ -14,8 +14,8 @@ Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
 * Supplies ramp together over 10 us from 1 us
 * ============================================================================
 * The ramps are smooth steps with continuous slope and curvature, as a real
-* supply's. A ramp with a slope step rang the LED cable at 14 MHz while the
-* LED was off, and the simulator followed that ringing in 1 ns steps.
+* supply's, so that no corner of a ramp rings the LED cable while the LED is
+* off. The simulator follows that ringing in 1 ns steps.
 .func smooth(x) {x*x*x*(10 - 15*x + 6*x*x)}
 .func powered(t) {smooth(min(max((t - 1u) / 10u, 0), 1))}
 
