@@ -406,7 +406,11 @@ def mux_deck(header_path, netlist_path):
 
 def circuit_deck(header_path, netlist_path, points):
     """Whole circuit, controller in reset, both LED pins forced, at each
-    (code, pin) of points; figures carry the point's index."""
+    (code, pin) of points; figures carry the point's index.
+
+    The pins of one code are read from one DC sweep in 0.1 V steps, so that
+    each code solves only its first point from scratch.
+    """
     lines = deck_start("model point: whole circuit with the LED pins forced",
                        header_path, netlist_path)
     lines += [
@@ -424,17 +428,36 @@ def circuit_deck(header_path, netlist_path, points):
         ".control",
         "set num_threads = 1",
     ]
-    code = points[0][0]
-    for index, (point_code, pin) in enumerate(points):
-        if point_code != code:
-            lines += [f"alterparam code = {point_code}", "reset"]
-            code = point_code
-        lines += [f"alter vled dc = {pin}", "op"]
-        for name, vector in (("led1_ma", "i(vmeter1) * 1000"), ("led2_ma", "i(vmeter2) * 1000"),
-                             ("vref_v", "v(vref)"), ("tap_v", "v(xdut.xcore.tap)"),
-                             ("gate_v", "v(xdut.gate)"), ("sd_v", "v(xdut.xcore.sd)"),
-                             ("vcasc_v", "v(xdut.xcore.vcasc)")):
-            lines += [f"let level = {vector}", f'echo "circuit_{name}_{index} = $&level"']
+    vectors = (("led1_ma", "i(vmeter1)", 1000), ("led2_ma", "i(vmeter2)", 1000),
+               ("vref_v", "v(vref)", 1), ("tap_v", "v(xdut.xcore.tap)", 1),
+               ("gate_v", "v(xdut.gate)", 1), ("sd_v", "v(xdut.xcore.sd)", 1),
+               ("vcasc_v", "v(xdut.xcore.vcasc)", 1))
+    codes = []
+    for point_code, _ in points:
+        if point_code not in codes:
+            codes.append(point_code)
+    for position, code in enumerate(codes):
+        if position:
+            lines += [f"alterparam code = {code}", "reset"]
+        indexed = [(index, pin) for index, (point_code, pin) in enumerate(points)
+                   if point_code == code]
+        pins = [pin for _, pin in indexed]
+        if len(pins) == 1:
+            lines += [f"alter vled dc = {pins[0]}", "op"]
+            for index, _ in indexed:
+                for name, vector, scale in vectors:
+                    lines += [f"let level = {vector} * {scale}",
+                              f'echo "circuit_{name}_{index} = $&level"']
+        else:
+            low, high = min(pins), max(pins)
+            if high <= low:
+                raise ModelError(f"code {code}: pin voltages must differ")
+            lines.append(f"dc vled {low} {high} 0.1")
+            for index, pin in indexed:
+                for name, vector, scale in vectors:
+                    lines += [f"meas dc level find {vector} at = {pin}",
+                              f"let level = level * {scale}",
+                              f'echo "circuit_{name}_{index} = $&level"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -199,12 +199,19 @@ def simulate(folder, name, deck):
 # ============================================================================
 
 def search_key(header_path, netlist_path):
-    """Digest of the trim header and the netlist: equal for one corner."""
+    """Digest of the trim header and the netlist: equal for one corner.
+
+    The header's comment lines are left out, because signoff names the
+    point's own temperature and VDD in its title line.
+    """
     digest = hashlib.sha256()
-    for path in (header_path, netlist_path):
-        with open(path, "rb") as handle:
-            digest.update(handle.read())
-        digest.update(b"\0")
+    with open(header_path) as handle:
+        lines = [line for line in handle.read().splitlines()
+                 if not line.lstrip().startswith("*")]
+    digest.update("\n".join(lines).encode())
+    digest.update(b"\0")
+    with open(netlist_path, "rb") as handle:
+        digest.update(handle.read())
     return digest.hexdigest()[:16]
 
 

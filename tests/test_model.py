@@ -490,5 +490,28 @@ class Modes(unittest.TestCase):
         self.assertAlmostEqual(self.figures["restarted_ma"], 24.0, places=3)
         self.assertEqual(self.figures["brownout_ma"], 0.0)
 
+class CircuitDeck(unittest.TestCase):
+
+    def test_one_solve_for_each_code(self):
+        deck = model.circuit_deck("h.spice", "n.spice", ((16, 1.5), (21, 0.7), (21, 1.5), (21, 3.6)))
+        self.assertEqual(deck.count("\nop\n"), 1)
+        self.assertEqual(deck.count("\ndc vled 0.7 3.6 0.1\n"), 1)
+        self.assertLess(deck.index("alterparam code = 21"), deck.index("dc vled"))
+
+    def test_indices_follow_the_points(self):
+        deck = model.circuit_deck("h.spice", "n.spice", ((21, 3.6), (16, 1.5), (21, 0.7)))
+        lines = deck.splitlines()
+        first = lines.index('echo "circuit_led1_ma_0 = $&level"')
+        self.assertEqual(lines[first - 2], "meas dc level find i(vmeter1) at = 3.6")
+        third = lines.index('echo "circuit_led1_ma_2 = $&level"')
+        self.assertEqual(lines[third - 2], "meas dc level find i(vmeter1) at = 0.7")
+        second = lines.index('echo "circuit_led1_ma_1 = $&level"')
+        self.assertGreater(second, lines.index("alterparam code = 16"))
+
+    def test_equal_pins_of_one_code_fail(self):
+        with self.assertRaises(model.ModelError):
+            model.circuit_deck("h.spice", "n.spice", ((21, 1.5), (21, 1.5)))
+
+
 if __name__ == "__main__":
     unittest.main()

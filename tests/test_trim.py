@@ -130,6 +130,12 @@ class SharedSearch(unittest.TestCase):
         self.assertEqual(first[0], 13)
         self.assertEqual(len(self.readings), count)
 
+    def test_title_line_does_not_count(self):
+        first = trim.search_key(self.header, self.netlist)
+        with open(self.header, "w") as handle:
+            handle.write(HEADER.replace("* tt temp=90 vdd=3.6", "* tt temp=-20 vdd=3.0"))
+        self.assertEqual(trim.search_key(self.header, self.netlist), first)
+
     def test_other_netlist_searches_again(self):
         trim.shared_search(self.point("a"), self.header, self.netlist, self.evaluate)
         count = len(self.readings)
