@@ -146,13 +146,13 @@ def read_figures(output, names, where):
 def read_block_figures(output, names, where):
     """{name: value} from a block bench, which prints a figure by echo as
     'name = number', by meas as 'name    =  number', or both; every print of
-    a name must agree."""
+    a name must agree to the six digits that echo prints."""
     found = {}
     for name, text in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)", output):
         if name not in names:
             continue
         value = figure_value(name, text, where)
-        if name in found and abs(found[name] - value) > 1e-6 * max(abs(value), 1e-12):
+        if name in found and abs(found[name] - value) > 1e-5 * max(abs(value), 1e-12):
             raise ModelError(f"{where}: {name} printed as {found[name]} and {value}")
         found[name] = value
     return check_found(found, names, where)

@@ -255,6 +255,16 @@ class BlockFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["open_threshold_v"], 0.334745, places=5)
         self.assertAlmostEqual(figures["softstart_current_ua"], 3.100426)
 
+    def test_echo_rounding_agrees(self):
+        # ss_cold printed 3.664634e-01 by meas and 0.366463 by echo
+        figures = model.read_block_figures(
+            "t    =  3.664634e-01\nt = 0.366463\n", ["t"], "old")
+        self.assertAlmostEqual(figures["t"], 0.366463, places=6)
+
+    def test_prints_apart_in_the_fifth_digit_fail(self):
+        with self.assertRaises(model.ModelError):
+            model.read_block_figures("t    =  3.6646e-01\nt = 0.36650\n", ["t"], "old")
+
     def test_disagreeing_prints_fail(self):
         with self.assertRaises(model.ModelError):
             model.read_block_figures("x = 1.0\nx    =  2.0\n", ["x"], "ss")
