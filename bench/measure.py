@@ -270,6 +270,8 @@ def enable(folder):
     peak_pct    largest current over final in any record, in percent; final
                 is the settled value of the SOFT low EN step, and of the
                 power-up itself for enable.txt, which is read until EN falls
+    turnoff_pct largest current from the last sample before EN falls in
+                enable.txt, over that sample, in percent
     delay_us    from the EN rise, or the internal enable at power-up, until
                 10% of final, SOFT high
     false_flags rising edges of either OPEN flag in every record
@@ -313,6 +315,12 @@ def enable(folder):
                    / final[channel] - 1) * 100
                   for table, stop, final in cases for channel in CHANNELS])
     print(f"peak_pct = {over:.4f}")
+
+    # from the last sample before EN falls, so that no rise reads 0, not less
+    before = max(moment for moment in time if moment < falling)
+    turnoff = worst([(max(window_values(run, channel, before, time[-1] + 1))
+                      / powerup_finals[channel] - 1) * 100 for channel in CHANNELS])
+    print(f"turnoff_pct = {turnoff:.4f}")
 
     delays = [first_reach(table, channel, 0.1 * finals[channel], start) - start
               for table, start in ((soft, soft_enabled), (soft_step, soft_rising))

@@ -56,9 +56,13 @@ XCVC   vcasc  vss                cap_cmim     w=52u  l=52u
 * ============================================================================
 * Enable
 * ============================================================================
-XMEC   vcasc  en     vdd    vdd  sg13_hv_pmos w=4u   l=0.5u ng=1
+* XMEC and XMEG lift vcasc and the follower's gate over about a microsecond,
+* so that the gate of the array is down before the cascodes' sources rise.
+* With short devices vcasc rose in 150 ns while the gate still stood, and
+* the channel current rose 54% at each EN fall (design note 34).
+XMEC   vcasc  en     vdd    vdd  sg13_hv_pmos w=0.5u l=4u   ng=1
 XMEP   pb     en     vdd    vdd  sg13_hv_pmos w=2u   l=0.5u ng=1
-XMEG   vg     en     vdd    vdd  sg13_hv_pmos w=2u   l=0.5u ng=1
+XMEG   vg     en     vdd    vdd  sg13_hv_pmos w=0.5u l=4u   ng=1
 XMEY   y      en     vdd    vdd  sg13_hv_pmos w=2u   l=0.5u ng=1
 
 .ends valsink_bias

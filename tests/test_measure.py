@@ -248,6 +248,23 @@ class Settling(unittest.TestCase):
                 row[3] = 0.036
         self.assertAlmostEqual(enable_figures(records)["peak_pct"], 50.0, places=1)
 
+    def test_turnoff_spike_known_answer(self):
+        records = enable_records(taus=(1e-6, 1e-6))
+        self.assertAlmostEqual(enable_figures(records)["turnoff_pct"], 0.0, places=3)
+        for row in records["enable"]:
+            if 60.5e-6 <= row[0] < 61e-6:
+                row[3] = 0.048
+        self.assertAlmostEqual(enable_figures(records)["turnoff_pct"], 100.0, places=1)
+
+    def test_turnoff_spike_worst_channel_both_orders(self):
+        for channel, other in ((3, 4), (4, 3)):
+            records = enable_records(taus=(1e-6, 1e-6))
+            for row in records["enable"]:
+                if 60.5e-6 <= row[0] < 61e-6:
+                    row[channel] = 0.030
+                    row[other] = 0.0264
+            self.assertAlmostEqual(enable_figures(records)["turnoff_pct"], 25.0, places=1)
+
     def test_soft_delay_both_records_both_orders(self):
         # 10% of a 150 us ramp is 15 us after its start
         for soft, soft_step in (((5e-6, 20e-6), (2e-6, 3e-6)), ((20e-6, 5e-6), (2e-6, 3e-6)),
