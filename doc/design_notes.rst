@@ -536,3 +536,86 @@ changed part way through the gmin steps. The same deck without that device
 converged. The timer now ramps through its inverter's threshold at
 0.12 V/us with no latch, and the inverter's long devices keep its crowbar
 current small.
+
+33 Operating points from a guess
+================================
+
+rshunt and the iteration limit of design note 31 did not make the
+whole-circuit operating point safe. Mismatch sample 16 at tt still failed
+every fallback, and the model bench's code-21 point at 1.5 V fell back to
+the transient operating point, which left the VDD detector's delay
+unfinished and every channel off. Thirty samples of the core deck at tt
+were run with rshunt raised to 1 TOhm as a harder test: gmin stepping from
+zero failed or fell back in six. With 1 GOhm, 0.1 nA tolerances, pivrel of
+0.01, nodesets on five bias nodes or inside the soft start and the
+detectors, a leaker on the SOFT latch, or with the soft start or both
+detectors removed, one to five of thirty still failed, on other samples
+each time, so no one block was at fault. KLU failed on every sample tried.
+
+Plain Newton from the powered, enabled operating point converged every
+sample in 17 to 120 iterations and about a third of the CPU. bench/guess.py
+now writes that point, from the op bench at tt on the schematic netlists,
+as .nodeset files for the whole circuit and for the core alone, without
+the drawn array's nodes, and with ``noopiter`` cleared, so that gmin
+stepping remains the fallback. The decks that start powered and enabled
+include them (op, mismatch, stb, dc_led, dc_vdd, iq, func, vref_fault,
+open, the trim and model decks). The 90 mismatch samples at the three
+corners then all converged without a fallback. Away from the guessed point
+(another trim code, VDD 3.0 V, or another corner) plain Newton can still
+fail, and gmin stepping then took over and converged in every trim, op and
+model point run. The enable and seq benches start from VDD at 0 V and do
+not take the guess.
+
+34 Current spike at EN fall
+===========================
+
+With the enable bench split into shorter transients, a record was read
+through the EN fall for the first time, and both channels rose from 26.3
+to 40.4 mA for about 100 ns at ff_hot (54%), 28.9 mA at tt. The EN hold
+PMOS of the follower's gate (XMEG) and of vcasc (XMEC) lifted vcasc from
+1.1 to 3.6 V in 150 ns, while the amplifier still discharged the gate over
+its 100 ns and more. The main devices run at 0.3 V of drain voltage, so
+lifting their drains through the cascodes raised the current steeply. Both
+holds are now 0.5/4 um, so vcasc rises over about a microsecond behind the
+falling gate. In the same deck at ff_hot the current then fell from 26.3
+mA to zero with no rise (7.6e-5%), the largest stack voltage did not move,
+and the run took 209 s against 330 s, since the cable no longer rings
+after a spike. The row turnoff_peak now holds the current after EN falls
+at most 1% above its value before the fall.
+
+35 Open bench ringing outside the chip
+======================================
+
+The open bench broke string 1 at the pin. The cable and the LED junction
+left behind formed a lossless LC of 1 uH and about 130 pF, which rang at
+about 30 MHz for 13 us, and ngspice followed it with sub-nanosecond steps:
+about 1,000 s of CPU a corner, for ringing outside the chip. The string
+now breaks at its supply end, as when an LED fails open, by a contact
+whose conductance moves from 1 S to 1 nS over 100 ns. The cable and the
+junction stay on the pin, where the channel loads them, and the step
+ceiling between events is 250 ns. The bench now takes 110 to 155 s a
+corner with every open row met.
+
+36 Enable bench cost
+====================
+
+The enable bench's whole-circuit transient ran 155 us with five events
+and cost 1,100 to 1,400 s a corner, and power-up with SOFT high had been
+dropped (design note 31). Each EN rise and fall costs about 4,000 time
+points, because the cable rings for several microseconds while the LED is
+off, and the PWL supply ramps' slope steps set it ringing at power-up. The
+bench now runs four short transients from their own power-ups, with the
+supplies rising along a smooth step, so both SOFT levels are run at
+power-up and at an EN step, and only one EN fall remains, from full
+current. It still costs about 1,000 s a corner before the fix of note 34.
+
+37 Trim search cost
+===================
+
+Every temperature and VDD point of the trim bench repeated the search at
+27 C, two or three operating points from zero, and read the trimmed
+current at 0.7 and 3.6 V as two more. The points of one corner now share
+one search through a record beside their run folders, as one part is
+trimmed once, and the two pin voltages are read from one DC sweep, which
+solves only its first point from scratch. The model bench's code-21 points
+are read the same way.
