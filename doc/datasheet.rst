@@ -613,11 +613,22 @@ netlists, at codes 0, 16 and 31 and every corner (signoff sim runs of
      - at most 10 nA
 
 The soft start is held by the rows below. The block rows run at every
-corner. On the whole circuit, the enable bench runs power-up and EN steps
-at both SOFT levels at every corner, and the ramp bench follows the whole
-ramp at tt only, because it costs about 300 s of CPU a corner. The
-whole-circuit figures are in section 4, which is generated from a signoff
-run report.
+corner. On the whole circuit, the enable bench runs four transients at
+every corner, each from its own power-up. VDD, VDDD and the LED supply
+rise together from 1 to 11 us along a smooth step, and the LED supply
+holds each pin near 3.6 V at 24 mA. With SOFT low, the first transient
+powers up with EN high, so the channels start when the VDD detector
+releases the internal enable, and EN then falls from full current at
+45 us. The second powers up with EN low and raises EN at 40 us, after the
+detector's delay at every corner. The third and fourth repeat these starts
+with SOFT high and follow the ramp to 10% of final. The ramp bench follows
+the whole ramp at tt only, because it costs about 300 s of CPU a corner.
+The whole-circuit figures are in section 4, which is generated from a
+signoff run report.
+
+When EN falls, the gate is discharged over a few hundred nanoseconds and
+vcasc is lifted to VDD over about a microsecond behind it, so the current
+falls to zero without rising first (row turnoff_peak).
 
 .. list-table::
    :header-rows: 1
@@ -671,6 +682,10 @@ run report.
      - enable
      - largest channel current at power-up
      - at most 40 mA
+   * - turnoff_peak
+     - enable
+     - largest channel current after EN falls, above its value before
+     - at most 1%
    * - softstart_rise_circuit
      - ramp, tt
      - SOFT high, 10 to 90% rise
@@ -757,8 +772,14 @@ opening in 15 ns still dips vcasc by 135 to 157 mV for about 100 ns
 channel's current on the whole circuit, averaged over 10 us windows.
 
 The detectors and the vcasc hold are held by the rows below. The block
-rows run at every corner, and the open bench opens string 1 in 20 ns and
-reconnects it in one whole-circuit deck a corner. The whole-circuit
+rows run at every corner, and the open bench opens string 1 and reconnects
+it in one whole-circuit deck a corner. The string is broken at its supply
+end, between the LED supply and the LED's anode, as when an LED fails open
+or a string is unplugged at its supply, by a contact that opens over
+100 ns (the string current falls from 90 to 10% in about 32 ns). The cable
+and the LED junction stay on the pin and are loaded by the channel. A
+break at the pin would leave them as an undamped LC outside the chip,
+which rings for microseconds and tells nothing about the IP. The whole-circuit
 figures are in section 4, which is generated from a signoff run report.
 
 .. list-table::
@@ -835,7 +856,7 @@ figures are in section 4, which is generated from a signoff run report.
      - 0
    * - open_delay
      - open
-     - OPEN1 after string 1 opens in 20 ns
+     - OPEN1 after string 1 opens at its supply end
      - 5 to 50 us
    * - open_release
      - open
