@@ -4,7 +4,6 @@ stb: loop gain broken at the gate, both channels on the LED load model
 .include idle_controller.spice
 .include ../spice/valsink_core.spice
 .include ../build/tmc/valsink_tmc.spice
-.include guess_core.spice
 .include ../tests/cases/led_load.spice
 
 * The core and the controller as in the top level, with the gate net opened

@@ -3,7 +3,6 @@ vref_fault: channel current with VREF open or shorted, and clamp clear at code 3
 .include fixture.spice
 .include idle_controller.spice
 .include ../spice/valsink.spice
-.include guess_valsink.spice
 
 Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
 +    trim4 tck tdi rst_n open1 open2 valsink

@@ -557,9 +557,11 @@ sample in 17 to 120 iterations and about a third of the CPU. bench/guess.py
 now writes that point, from the op bench at tt on the schematic netlists,
 as .nodeset files for the whole circuit and for the core alone, without
 the drawn array's nodes, and with ``noopiter`` cleared, so that gmin
-stepping remains the fallback. The decks that start powered and enabled
-include them (op, mismatch, stb, dc_led, dc_vdd, iq, func, vref_fault,
-open, the trim and model decks). The 90 mismatch samples at the three
+stepping remains the fallback. The decks that start powered and enabled at
+the guessed point include them (op, mismatch, dc_led, iq, func, open, the
+trim and model decks). In the stability, VDD sweep and VREF fault decks
+plain Newton from the guess failed and cost up to 1,000 iterations before
+gmin stepping took over, so they start from zero as before. The 90 mismatch samples at the three
 corners then all converged without a fallback. Away from the guessed point
 (another trim code, VDD 3.0 V, or another corner) plain Newton can still
 fail, and gmin stepping then took over and converged in every trim, op and
