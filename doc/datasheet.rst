@@ -421,21 +421,18 @@ both LED pins on the LED load model (one white LED behind 1 m of cable).
 5.2 Enable transient
 --------------------
 
-Figure 2 shows power-up with EN high, as VDD, VDDD and the LED supply ramp
-together over 10 us, and then EN low at 150 us and high again at 200 us.
-The LED supply puts the pins near 3.6 V. The run predates the VDD detector
-and the soft start, and the enable bench has since changed its sequence
-(section 6.2).
+Figure 2 shows power-up with EN high and SOFT low, as VDD, VDDD and the
+LED supply rise together from 1 to 11 us, and then EN low at 45 us. The LED
+supply puts the pins near 3.6 V. The VDD detector releases the amplifier
+at about 30 us, and at the EN fall the current falls to zero without rising
+first.
 
 .. figure:: plots/enable.png
    :alt: channel currents, gate and EN against time
 
    Figure 2. Channel currents, gate and EN at tt on the extracted array,
-   from the enable bench in the clean-clone CI run of commit c25d30a on
-   2026-12-24. The bench printed a power-up peak of 24.01 mA, a start-up
-   time of 34.4 us from the start of the record (the supplies begin to
-   ramp at 1 us, and the VDD detector releases the amplifier about 30 us
-   later), and a settling time of 4.76 us after EN rises.
+   from the first transient of the enable bench in the clean-clone CI run
+   of commit cf1ea63 on 2026-12-24 (section 4 gives its figures).
 
 In the first design the amplifier's first stage saturated while VDD
 ramped, and both channels rose to the clamp for a few microseconds after
@@ -710,7 +707,7 @@ Figure 8 shows LED1 at an EN step with SOFT low and with SOFT high.
 
    Figure 8. LED1 current at tt on the extracted array, from the enable
    bench (SOFT low) and the ramp bench (SOFT high, LED pins at 1.5 V) in the
-   clean-clone CI run of commit c25d30a on 2026-12-24.
+   clean-clone CI run of commit cf1ea63 on 2026-12-24.
 
 6.4 Open-LED detection
 ----------------------
@@ -876,7 +873,7 @@ figures are in section 4, which is generated from a signoff run report.
      - loop with LED1 open and LED2 near 0.7 V
      - at least 45 deg
 
-Figure 9 shows string 1 opened in 20 ns at 1 us and reconnected at 53 us,
+Figure 9 shows string 1 opened at its supply end at 1 us and reconnected at 53 us,
 with OPEN1 and the other channel.
 
 .. figure:: plots/open.png
@@ -884,8 +881,7 @@ with OPEN1 and the other channel.
 
    Figure 9. LED1 and LED2 currents, measured in each string's supply, and
    OPEN1 at tt on the extracted array, from the open bench in the
-   clean-clone CI run of commit c25d30a on 2026-12-24. The opened string's
-   cable rings for a few microseconds after the break.
+   clean-clone CI run of commit cf1ea63 on 2026-12-24.
 
 7 Test mode
 ===========

@@ -621,3 +621,19 @@ one search through a record beside their run folders, as one part is
 trimmed once, and the two pin voltages are read from one DC sweep, which
 solves only its first point from scratch. The model bench's code-21 points
 are read the same way.
+
+38 Stability bench time-out with LED1 open
+==========================================
+
+In the clean-clone run of commit cf1ea63 the stb deck at tt did not finish
+within signoff's 30-minute limit, so phase_margin, stb_pin_low,
+stb_pin_high and open_phase_margin have no figure at tt. Its cases with
+both pins on the LED load converged by gmin stepping, and at ss_cold and
+ff_hot every case converged and met its row. The case with LED1 open (its
+LED supply at 0 V) failed gmin and source stepping and converged by the
+transient fallback, and its next operating point failed gmin stepping
+again and had not ended when the run was stopped. The deck had taken
+about 250 s at tt in the run of commit c25d30a. Since then the EN holds of
+valsink_bias were slowed (design note 34), which changes the circuit only
+while EN is low, but the path of gmin stepping through it, as in design
+note 32. The case is not yet repaired, and its rows are pending.
