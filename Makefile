@@ -39,12 +39,22 @@ op: tmc
 func: tmc
 	$(call typical_run,func)
 
-# Operating-point guess files of the whole-circuit decks, from the op bench.
-# They only speed the first Newton passes, so a stale file costs time, not
-# accuracy; rerun this after a change of a block's nodes.
-guess: op
-	$(PYTHON) bench/guess.py build/signoff/valsink.sim.op/spec/op/tt/op_nodes.txt \
-	    "$$(git rev-parse --short HEAD)"
+# Operating-point guess files of the whole-circuit decks, from the op bench
+# at tt on the extracted array, as sign-off simulates it, with the schematic
+# array's nodes from a run on the schematic. They only speed the first Newton
+# passes, so a stale file costs time, not accuracy; rerun this after a
+# change of a block's nodes.
+define guess_run
+	$(SIGNOFF) sim signoff/valsink.toml op --corner tt $(2) --out build/signoff/guess_$(1) \
+	    > build/logs/guess_$(1).log 2>&1 || { tail -40 build/logs/guess_$(1).log; exit 1; }
+endef
+
+guess: tmc layout
+	@mkdir -p build/logs
+	$(call guess_run,schematic,--schematic)
+	$(call guess_run,extracted,)
+	$(PYTHON) bench/guess.py build/signoff/guess_extracted/spec/op/tt/op_nodes.txt \
+	    "$$(git rev-parse --short HEAD)" build/signoff/guess_schematic/spec/op/tt/op_nodes.txt
 
 # ============================================================================
 # Checks

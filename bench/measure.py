@@ -4,8 +4,8 @@
 # ----------------------------------------------------------------------------
 """Post-processing of the stb and enable benches.
 
-Usage: measure.py stb DIR      prints pm_deg and ugf_mhz of each load case, and
-                               open_pm_deg with LED1 open
+Usage: measure.py stb DIR      prints pm_deg and ugf_mhz of each load case
+       measure.py stb_open DIR prints open_pm_deg and open_ugf_mhz with LED1 open
        measure.py enable DIR   prints the start-up and soft-start figures, worst channel
        measure.py ramp DIR     prints the figures of one soft-start ramp to its end
 
@@ -168,28 +168,37 @@ def worst(values):
 # Bench entries
 # ============================================================================
 
+def probe_gain(folder, case):
+    """(frequency, loop gain) of one case's two Tian probe records."""
+    frequency, voltages = complex_columns(
+        os.path.join(folder, f"stb_{case}_voltage.txt"), ["v(gate)", "v(b)"])
+    frequency_2, currents = complex_columns(
+        os.path.join(folder, f"stb_{case}_current.txt"), ["i(vprobe)"])
+    if frequency != frequency_2:
+        raise MeasureError("the two probe runs have different frequencies")
+    return frequency, loop_gain(voltages["v(gate)"], voltages["v(b)"], currents["i(vprobe)"])
+
+
 def stb(folder):
-    gains = []
-    for case in ("0.7", "3.6", "open"):
-        frequency, voltages = complex_columns(
-            os.path.join(folder, f"stb_{case}_voltage.txt"), ["v(a)", "v(b)"])
-        frequency_2, currents = complex_columns(
-            os.path.join(folder, f"stb_{case}_current.txt"), ["i(vprobe)"])
-        if frequency != frequency_2:
-            raise MeasureError("the two probe runs have different frequencies")
-        gain = loop_gain(voltages["v(a)"], voltages["v(b)"], currents["i(vprobe)"])
-        gains.append((frequency, gain))
+    gains = [probe_gain(folder, case) for case in ("0.7", "3.6")]
 
     # Two pin voltages never give the same loop gain, so equal records mean
     # that both cases ran at one operating point.
     if gains[0][1] == gains[1][1]:
         raise MeasureError("both load cases give the same loop gain")
 
-    # the third case has LED1 open, so its pin is pulled to VSS
-    for case, (frequency, gain) in zip(("", "", "open_"), gains):
+    for frequency, gain in gains:
         ugf, margin = phase_margin(frequency, gain)
-        print(f"{case}pm_deg = {margin:.3f}")
-        print(f"{case}ugf_mhz = {ugf / 1e6:.4f}")
+        print(f"pm_deg = {margin:.3f}")
+        print(f"ugf_mhz = {ugf / 1e6:.4f}")
+
+
+def stb_open(folder):
+    """The case with LED1 open, whose pin is pulled to VSS."""
+    frequency, gain = probe_gain(folder, "open")
+    ugf, margin = phase_margin(frequency, gain)
+    print(f"open_pm_deg = {margin:.3f}")
+    print(f"open_ugf_mhz = {ugf / 1e6:.4f}")
 
 
 CHANNELS = ("i1", "i2")
@@ -395,11 +404,11 @@ def ramp(folder):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("stb", "enable", "ramp"):
+    if len(argv) != 3 or argv[1] not in ("stb", "stb_open", "enable", "ramp"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        {"stb": stb, "enable": enable, "ramp": ramp}[argv[1]](argv[2])
+        {"stb": stb, "stb_open": stb_open, "enable": enable, "ramp": ramp}[argv[1]](argv[2])
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

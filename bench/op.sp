@@ -12,14 +12,15 @@ Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
 * ============================================================================
 * LED loads, supply set for 1.5 V at the pins
 * ============================================================================
-Vsupply1 supply1 0 4.5
-Vsupply2 supply2 0 4.5
-Xled1    supply1 led1 led_load
-Xled2    supply2 led2 led_load
-
-* forward voltage of the same LED at 24 mA and this temperature
+* Each LED supply is the forward voltage of the same LED at 24 mA and this
+* temperature plus 1.5 V, so one operating point holds both.
 Iforward 0 forward 24m
 Dforward forward 0 led_white
+Eforward supplies 0 forward 0 1
+Vsupply1 supply1 supplies 1.5
+Vsupply2 supply2 supplies 1.5
+Xled1    supply1 led1 led_load
+Xled2    supply2 led2 led_load
 
 * ============================================================================
 * Set current
@@ -33,10 +34,6 @@ Xset     set_top set_drain set_tap xdut.xcore.t0 xdut.xcore.t1 xdut.xcore.t2
 Eset     set_drain 0 xdut.xcore.sd 0 1
 
 .control
-op
-let supply = v(forward) + 1.5
-alter vsupply1 dc = supply
-alter vsupply2 dc = supply
 op
 let iled1 = -i(vsupply1) * 1000
 let iled2 = -i(vsupply2) * 1000

@@ -28,6 +28,10 @@ TARGET_MA = 48.0
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
 TRIM_PIN = 1.5
+# The op bench's pin voltage, at which bench/guess_valsink.spice was taken,
+# and the DC sweep step from there to another pin voltage
+GUESS_PIN = 1.5
+PIN_STEP = 0.3
 CODES = 32
 START_CODE = 16
 STEP = 0.013
@@ -111,13 +115,60 @@ def retarget(header, temp, vdd):
     return text
 
 
-def channel_deck(header_path, netlist_path, code, pins):
-    """Deck that prints both channel currents (mA) at each LED pin voltage.
+def pin_path(pins, start=GUESS_PIN, step=PIN_STEP):
+    """(path, indices): the LED pin voltage at each whole step of one DC sweep,
+    and the step at which each of pins is reached.
 
-    One pin voltage is one operating point. Several are read from one DC
-    sweep of the pin from the lowest to the highest, in ten steps, so that
-    only its first point is solved from scratch.
+    Plain Newton from the guess converges at the guessed pin voltage, but
+    from there it failed at 0.7 V, and gmin stepping then took minutes
+    (design note 39). Each DC sweep solves its first point from the guess
+    again, so one sweep carries the whole path: from the guessed voltage
+    down through the lower pins, then up through the higher ones, in steps
+    of at most step, each point solved from the last.
     """
+    if step <= 0:
+        raise TrimError(f"the sweep step must be positive: {step}")
+    if len(set(pins)) != len(pins):
+        raise TrimError(f"pin voltages must differ: {pins}")
+    path = [start]
+    reached = {}
+    order = (sorted((pin for pin in pins if pin < start), reverse=True)
+             + sorted(pin for pin in pins if pin > start))
+    for pin in pins:
+        if abs(pin - start) < 1e-9:
+            reached[pin] = 0
+    for pin in order:
+        if pin in reached:
+            continue
+        here = path[-1]
+        count = math.ceil(abs(pin - here) / step - 1e-9)
+        path += [here + (pin - here) * number / count for number in range(1, count + 1)]
+        path[-1] = pin
+        reached[pin] = len(path) - 1
+    return path, [reached[pin] for pin in pins]
+
+
+def path_source(path):
+    """Netlist lines of the LED pin source that follows path as the source
+    vpath steps through 0, 1, 2 and so on; a path of one point is a plain
+    source, as ngspice takes no piecewise-linear function of one point."""
+    if len(path) == 1:
+        return [f"Vled    led 0 {path[0]:.10g}"]
+    pairs = ", ".join(f"{index}, {value:.10g}" for index, value in enumerate(path))
+    return ["Vpath   path 0 0", f"Bled    led 0 V = pwl(v(path), {pairs})"]
+
+
+def path_reading(path, indices):
+    """(control lines that solve the path, index that picks each pin's point)."""
+    if len(path) == 1:
+        return ["op"], ["" for _ in indices]
+    return [f"dc vpath 0 {len(path) - 0.5} 1"], [f"[{index}]" for index in indices]
+
+
+def channel_deck(header_path, netlist_path, code, pins):
+    """Deck that prints both channel currents (mA) at each LED pin voltage,
+    all read from one sweep from the guessed pin voltage (pin_path)."""
+    path, indices = pin_path(pins)
     lines = [
         "trim step: both channels with the LED pins forced",
         f".include {header_path}",
@@ -129,34 +180,21 @@ def channel_deck(header_path, netlist_path, code, pins):
         f".include {ROOT}/bench/guess_valsink.spice",
         "Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3",
         "+    trim4 tck tdi rst_n open1 open2 valsink",
-        f"Vled    led 0 {pins[0]}",
+        *path_source(path),
         "Vmeter1 led led1 0",
         "Vmeter2 led led2 0",
         "Ratest  atest 0 100meg",
         ".control",
     ]
-    if len(pins) == 1:
+    solve, picks = path_reading(path, indices)
+    lines += solve
+    for index, at in enumerate(picks):
         lines += [
-            "op",
-            "let current1 = i(vmeter1) * 1000",
-            "let current2 = i(vmeter2) * 1000",
-            'echo "channel1_0 = $&current1"',
-            'echo "channel2_0 = $&current2"',
+            f"let current1 = i(vmeter1){at} * 1000",
+            f"let current2 = i(vmeter2){at} * 1000",
+            f'echo "channel1_{index} = $&current1"',
+            f'echo "channel2_{index} = $&current2"',
         ]
-    else:
-        low, high = min(pins), max(pins)
-        if high <= low:
-            raise TrimError(f"pin voltages must differ: {pins}")
-        lines.append(f"dc vled {low} {high} {(high - low) / 10:.6g}")
-        for index, pin in enumerate(pins):
-            lines += [
-                f"meas dc current1 find i(vmeter1) at = {pin}",
-                f"meas dc current2 find i(vmeter2) at = {pin}",
-                "let current1 = current1 * 1000",
-                "let current2 = current2 * 1000",
-                f'echo "channel1_{index} = $&current1"',
-                f'echo "channel2_{index} = $&current2"',
-            ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

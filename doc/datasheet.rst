@@ -869,7 +869,7 @@ figures are in section 4, which is generated from a signoff run report.
      - channel 2, 10 us windows from 20 us after either event
      - within 0.1%
    * - open_phase_margin
-     - stb
+     - stb_open
      - loop with LED1 open and LED2 near 0.7 V
      - at least 45 deg
 

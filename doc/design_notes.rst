@@ -637,3 +637,77 @@ about 250 s at tt in the run of commit c25d30a. Since then the EN holds of
 valsink_bias were slowed (design note 34), which changes the circuit only
 while EN is low, but the path of gmin stepping through it, as in design
 note 32. The case is not yet repaired, and its rows are pending.
+
+39 Operating points from a guess with the array's nodes
+=======================================================
+
+The clean-clone run of commit cf1ea63 spent about 400 s on each of the op
+bench's nine points, 2,305 s on trim, 749 s on model and 828 s on op_time,
+although the decks included the operating-point guess of design note 33.
+op_time's logs gave the reason: the op bench took 3,872 Newton iterations
+on the schematic array and 2,527 on the extracted one, about 130 ms each.
+Plain Newton from the guess failed after its 1,000 iterations and gmin
+stepping from zero took over. The guess left out the array's 196 stack
+nodes, because the extraction names them differently from the schematic,
+so the first Newton passes began with every unit's cascode and drain at
+0 V under a gate at 0.85 V.
+
+bench/guess.py now keeps the array's nodes under their extracted names,
+and ``make guess`` takes the dump from the op bench at tt on the extracted
+array, which is what every sign-off bench simulates. With it the op deck
+of that run converged by plain Newton in 28 iterations for its two
+operating points (20 s in all), where it had taken 3,872. ``make guess``
+also runs the op bench on the schematic array and adds that array's nodes
+under their schematic names, so that ``make``'s typical run and op_time's
+schematic netlist start from their own array's solution, as the extracted
+netlist does from its own; each netlist ignores the other's names with a
+warning.
+
+The trim and model decks first swept the LED pin from 0.7 V, and at that
+first point plain Newton from the guess, taken at 1.5 V, failed at tt, and
+each such deck spent minutes in gmin stepping. Every DC sweep solves its
+first point afresh, so a sweep per pin from 1.5 V would repeat that solve
+for each pin. The pin source now follows one path, as a piecewise-linear
+function of a swept source that steps through whole numbers: from 1.5 V
+down through the lower pins, then up through the higher ones, in steps of
+at most 0.3 V (trim.pin_path), so that each deck or each trim code solves
+one point from the guess and the rest by continuation. The op bench sets
+each LED supply to the LED's forward voltage, through a controlled source,
+plus 1.5 V, so one operating point holds both, where it took two.
+
+The stability deck places the top level's parts itself, so guess.py also
+writes bench/guess_parts.spice, every node of the whole circuit with the
+"xdut." prefix dropped, and the deck names the amplifier side of the
+opened gate "gate", as the top level does. The case with LED1 open, whose
+fallbacks ran the deck out of time (design note 38), is now a deck of its
+own, bench/stb_open.sp, with its own row input (stb_open.open_pm_deg).
+Each LED supply is now the LED's forward voltage, through a controlled
+source, plus the case's pin voltage, so the operating point that only read
+the forward voltage is gone. In ``signoff sim signoff/valsink.toml stb
+stb_open --corner tt`` every operating point of both decks converged by
+plain Newton; the stb deck took 2 minutes and stb_open 1 minute, with
+phase margins of 86.4 and 86.5 deg for the pins near 0.7 and 3.6 V, and
+85.4 deg with LED1 open (its pin at 0 V and OPEN1 at 1.18 V).
+
+Two other trials did not go in. KLU in place of Sparse 1.3 took the op
+deck of that run through the same 28 iterations in 11 s instead of 20 s
+(the load of the 2,000 PSP devices is most of an iteration's cost), and
+the enable deck at tt took about 1,000 s against 1,267 s in the loaded CI
+run, with its figures within 1.2%; but the sequence deck at tt and VDD
+3.6 V had not finished after 18 minutes of CPU where Sparse 1.3 took about
+5, so Sparse 1.3 stays. The enable deck at
+ngspice's default tolerances (reltol 1e-3, trtol 7) stopped with
+"timestep too small" on the VDD detector's hysteresis node 4 us into
+power-up at tt. The enable deck's cost is the 33 MHz ringing of the LED
+cable through the dark LED's capacitance, a few uA that the truncation
+error control follows in steps of about 0.8 ns for 2 to 3 us after each EN
+edge; that load is the specification's, so the deck keeps it.
+
+Runs at tt of ``signoff sim`` after these changes: op_time took 29 Newton
+iterations on each netlist (ratio 1.0, 15 and 19 s of CPU); the op bench
+converged by plain Newton at VDD 3.3 and 3.6 V and by gmin stepping at
+3.0 V; the trim decks converged by plain Newton at VDD 3.3 and 3.6 V and
+fell back to gmin stepping at 3.0 V, with the same trimmed currents as
+before (23.927 to 24.149 mA); the model deck fell back at code 21, far from
+the guessed code 16, and model_match was -0.0032%. Points away from the
+guessed code and VDD keep gmin stepping as their fallback.

@@ -44,11 +44,34 @@ class Reading(unittest.TestCase):
 
 class Choice(unittest.TestCase):
 
-    def test_array_and_bench_nodes_left_out(self):
+    def test_array_kept_and_bench_nodes_left_out(self):
         names = [name for name, _ in guess.chosen(guess.read_nodes(dump()), "xdut.")]
         self.assertIn("xdut.xcore.xss.det", names)
-        self.assertNotIn("xdut.xcore.xarray.net_1", names)
+        self.assertIn("xdut.xcore.xarray.net_1", names)
         self.assertNotIn("led1", names)
+
+    def test_three_files_named(self):
+        outputs = guess.files(guess.read_nodes(dump()))
+        core = dict(outputs["guess_core.spice"][1])
+        parts = dict(outputs["guess_parts.spice"][1])
+        whole = dict(outputs["guess_valsink.spice"][1])
+        self.assertAlmostEqual(whole["xdut.gate"], 0.8546, places=4)
+        self.assertAlmostEqual(parts["gate"], 0.8546, places=4)
+        self.assertAlmostEqual(parts["xcore.tap"], 2.70082, places=5)
+        self.assertAlmostEqual(core["xcore.tap"], 2.70082, places=5)
+        self.assertNotIn("gate", core)
+        self.assertNotIn("xdut.gate", parts)
+
+    def test_schematic_array_added(self):
+        extracted = {"xdut.gate": 0.85, "xdut.xcore.xarray.net_1": 1.2}
+        schematic = {"xdut.gate": 0.80, "xdut.xcore.xarray.xa1_nc": 0.3, "xdut.xcore.tap": 2.7}
+        nodes = guess.merged(extracted, schematic)
+        self.assertEqual(nodes, {"xdut.gate": 0.85, "xdut.xcore.xarray.net_1": 1.2,
+                                 "xdut.xcore.xarray.xa1_nc": 0.3})
+
+    def test_array_node_in_both_dumps_fails(self):
+        with self.assertRaises(guess.GuessError):
+            guess.merged({"xdut.xcore.xarray.net_1": 1.2}, {"xdut.xcore.xarray.net_1": 1.1})
 
     def test_core_file_renamed(self):
         text = guess.guess_file("t", "abc1234", [("xcore.vcasc", 1.18314)])

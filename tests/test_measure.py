@@ -152,7 +152,7 @@ def write_stb_case(folder, case, unity):
         voltage_rows.append([frequency, v_a.real, v_a.imag, v_b.real, v_b.imag])
         current_rows.append([frequency, current.real, current.imag])
     write_table(os.path.join(folder, f"stb_{case}_voltage.txt"),
-                ["frequency", "v(a)", "v(a)", "v(b)", "v(b)"], voltage_rows)
+                ["frequency", "v(gate)", "v(gate)", "v(b)", "v(b)"], voltage_rows)
     write_table(os.path.join(folder, f"stb_{case}_current.txt"),
                 ["frequency", "i(vprobe)", "i(vprobe)"], current_rows)
 
@@ -163,7 +163,6 @@ class StabilityBench(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_stb_case(folder, "0.7", 1e5)
             write_stb_case(folder, "3.6", 2e5)
-            write_stb_case(folder, "open", 4e5)
             output = _capture(measure.stb, folder)
         ugf = [float(line.split(" = ")[1]) for line in output.splitlines()
                if line.startswith("ugf_mhz")]
@@ -174,8 +173,20 @@ class StabilityBench(unittest.TestCase):
         self.assertAlmostEqual(ugf[1], 0.1572, places=3)
         for margin in margins:
             self.assertAlmostEqual(margin, 51.83, places=1)
-        figures = dict(line.split(" = ") for line in output.splitlines()
-                       if line.startswith("open_"))
+        self.assertNotIn("open_", output)
+
+    def test_missing_pin_case_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_stb_case(folder, "0.7", 1e5)
+            write_stb_case(folder, "open", 2e5)
+            self.assertEqual(measure.main(["measure.py", "stb", folder]), 1)
+
+    def test_open_case(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_stb_case(folder, "open", 4e5)
+            output = _capture(measure.stb_open, folder)
+        figures = dict(line.split(" = ") for line in output.splitlines())
+        self.assertEqual(sorted(figures), ["open_pm_deg", "open_ugf_mhz"])
         self.assertAlmostEqual(float(figures["open_ugf_mhz"]), 0.3145, places=3)
         self.assertAlmostEqual(float(figures["open_pm_deg"]), 51.83, places=1)
 
@@ -183,7 +194,7 @@ class StabilityBench(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_stb_case(folder, "0.7", 1e5)
             write_stb_case(folder, "3.6", 2e5)
-            self.assertEqual(measure.main(["measure.py", "stb", folder]), 1)
+            self.assertEqual(measure.main(["measure.py", "stb_open", folder]), 1)
 
     def test_equal_cases_fail(self):
         with tempfile.TemporaryDirectory() as folder:

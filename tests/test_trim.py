@@ -161,19 +161,48 @@ class SharedSearch(unittest.TestCase):
 
 class SweepDeck(unittest.TestCase):
 
-    def test_one_pin_is_an_operating_point(self):
+    def test_guessed_pin_is_an_operating_point(self):
         deck = trim.channel_deck("h.spice", "n.spice", 16, [1.5])
         self.assertIn("\nop\n", deck)
-        self.assertNotIn("dc vled", deck)
+        self.assertNotIn("dc vpath", deck)
+        self.assertIn("\nlet current1 = i(vmeter1) * 1000\n", deck)
 
-    def test_two_pins_read_from_one_sweep(self):
+    def test_pins_read_from_one_sweep_from_the_guess(self):
         deck = trim.channel_deck("h.spice", "n.spice", 16, [3.6, 0.7])
-        self.assertIn("dc vled 0.7 3.6 0.29\n", deck)
         self.assertNotIn("\nop\n", deck)
-        first = deck.index("find i(vmeter1) at = 3.6")
-        second = deck.index("find i(vmeter1) at = 0.7")
-        self.assertLess(first, deck.index('echo "channel1_0'))
-        self.assertLess(deck.index('echo "channel1_0'), second)
+        self.assertEqual(deck.count("dc vpath"), 1)
+        self.assertIn("\ndc vpath 0 13.5 1\n", deck)
+        lines = deck.splitlines()
+        first = lines.index('echo "channel1_0 = $&current1"')
+        second = lines.index('echo "channel1_1 = $&current1"')
+        self.assertEqual(lines[first - 2], "let current1 = i(vmeter1)[13] * 1000")
+        self.assertEqual(lines[second - 2], "let current1 = i(vmeter1)[3] * 1000")
+
+    def test_path_down_first_then_up(self):
+        path, steps = trim.pin_path([3.6, 0.7, 1.5])
+        self.assertEqual(path[0], 1.5)
+        self.assertEqual(steps, [13, 3, 0])
+        self.assertEqual(path[3], 0.7)
+        self.assertEqual(path[13], 3.6)
+        self.assertEqual(len(path), 14)
+        for before, after in zip(path, path[1:]):
+            self.assertLessEqual(abs(after - before), trim.PIN_STEP + 1e-9)
+        self.assertTrue(all(later < earlier for earlier, later in zip(path[:3], path[1:4])))
+        self.assertTrue(all(later > earlier for earlier, later in zip(path[3:], path[4:])))
+
+    def test_source_steps_on_whole_numbers(self):
+        lines = trim.path_source([1.5, 1.2, 0.9])
+        self.assertEqual(lines[0], "Vpath   path 0 0")
+        self.assertEqual(lines[1], "Bled    led 0 V = pwl(v(path), 0, 1.5, 1, 1.2, 2, 0.9)")
+
+    def test_one_point_is_a_plain_source(self):
+        self.assertEqual(trim.path_source([1.5]), ["Vled    led 0 1.5"])
+        deck = trim.channel_deck("h.spice", "n.spice", 16, [1.5])
+        self.assertNotIn("pwl", deck)
+
+    def test_bad_step_fails(self):
+        with self.assertRaises(trim.TrimError):
+            trim.pin_path([0.7], step=0)
 
     def test_equal_pins_fail(self):
         with self.assertRaises(trim.TrimError):

@@ -1,0 +1,66 @@
+stb_open: loop gain broken at the gate, LED1 open, LED2 near 0.7 V
+* ----------------------------------------------------------------------------
+* stb_open.sp    loop gain with string 1 open
+* ----------------------------------------------------------------------------
+* The stability bench's circuit and probe with LED1 open: its LED supply is
+* at 0 V, so channel 1's units pull its pin to VSS, the loop regulates on
+* the sense unit alone and detector 1 flags. From zero this operating point
+* failed gmin and source stepping and fell back to the transient operating
+* point, some 13 minutes a solve at tt (design note 38). Plain Newton from
+* the guess of pins at 1.5 V reaches it (design note 39).
+.param code=16 enable=1
+.include fixture.spice
+.include idle_controller.spice
+.include ../spice/valsink_core.spice
+.include guess_parts.spice
+.include ../build/tmc/valsink_tmc.spice
+.include ../tests/cases/led_load.spice
+
+* The core and the controller as in the top level, with the gate net opened
+* between the amplifier output (gate, named as in the top level so that the
+* guess reaches it) and the array gate (b).
+Xcore vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
++     trim4 sel_rep sel_set sel_gate open1 open2 gate b clr clr_b valsink_core
+Xlsd_pok clr_b clr pok vddd vdd 0 valsink_lsd
+Xtmc  tck tdi rst_n pok sel_rep sel_set sel_gate vddd 0 valsink_tmc
+
+* ============================================================================
+* Tian probe
+* ============================================================================
+Vprobe b gate dc 0 ac 0
+Iprobe 0 b dc 0 ac 0
+
+* ============================================================================
+* LED loads: string 1 open, string 2 with its pin near 0.7 V
+* ============================================================================
+Iforward 0 forward 24m
+Dforward forward 0 led_white
+Eforward supplies 0 forward 0 1
+Vsupply1 supply1 0 0
+Vsupply2 supply2 supplies 0.7
+Xled1    supply1 led1 led_load
+Xled2    supply2 led2 led_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+op
+let pin_v = v(led1)
+let flag_v = v(open1)
+echo "open_pin_v = $&pin_v"
+echo "open_flag_v = $&flag_v"
+
+alter vprobe acmag = 1
+alter iprobe acmag = 0
+ac dec 20 10 1g
+wrdata stb_open_voltage.txt v(gate) v(b)
+
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 20 10 1g
+wrdata stb_open_current.txt i(vprobe)
+
+rusage totiter
+.endc
+.end
