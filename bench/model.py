@@ -408,21 +408,9 @@ def circuit_deck(header_path, netlist_path, points):
     """Whole circuit, controller in reset, both LED pins forced, at each
     (code, pin) of points; figures carry the point's index.
 
-    The pins of one code are read from one DC sweep along a path from the
-    guessed pin voltage (trim.pin_path), since plain Newton from the guess
-    failed at 0.7 V; a code whose only pin is the guessed one is one
-    operating point.
+    The pins of one code are read from one DC sweep in 0.1 V steps, so that
+    each code solves only its first point from scratch.
     """
-    for code in {point_code for point_code, _ in points}:
-        pins = [pin for point_code, pin in points if point_code == code]
-        if len(set(pins)) != len(pins):
-            raise ModelError(f"code {code}: pin voltages must differ")
-    every_pin = sorted({pin for _, pin in points})
-    try:
-        path, steps = trim.pin_path(every_pin)
-    except trim.TrimError as error:
-        raise ModelError(str(error))
-    step_of = dict(zip(every_pin, steps))
     lines = deck_start("model point: whole circuit with the LED pins forced",
                        header_path, netlist_path)
     lines += [
@@ -433,7 +421,7 @@ def circuit_deck(header_path, netlist_path, points):
         f".include {ROOT}/bench/guess_valsink.spice",
         "Xdut vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3",
         "+    trim4 tck tdi rst_n open1 open2 valsink",
-        *trim.path_source(path),
+        f"Vled    led 0 {points[0][1]}",
         "Vmeter1 led led1 0",
         "Vmeter2 led led2 0",
         "Ratest  atest 0 100meg",
@@ -453,16 +441,23 @@ def circuit_deck(header_path, netlist_path, points):
             lines += [f"alterparam code = {code}", "reset"]
         indexed = [(index, pin) for index, (point_code, pin) in enumerate(points)
                    if point_code == code]
-        if all(abs(pin - trim.GUESS_PIN) < 1e-9 for _, pin in indexed):
-            lines.append("op")
-            picks = ["" for _ in indexed]
+        pins = [pin for _, pin in indexed]
+        if len(pins) == 1:
+            lines += [f"alter vled dc = {pins[0]}", "op"]
+            for index, _ in indexed:
+                for name, vector, scale in vectors:
+                    lines += [f"let level = {vector} * {scale}",
+                              f'echo "circuit_{name}_{index} = $&level"']
         else:
-            lines.append(f"dc vpath 0 {len(path) - 0.5} 1")
-            picks = [f"[{step_of[pin]}]" for _, pin in indexed]
-        for (index, _), at in zip(indexed, picks):
-            for name, vector, scale in vectors:
-                lines += [f"let level = {vector}{at} * {scale}",
-                          f'echo "circuit_{name}_{index} = $&level"']
+            low, high = min(pins), max(pins)
+            if high <= low:
+                raise ModelError(f"code {code}: pin voltages must differ")
+            lines.append(f"dc vled {low} {high} 0.1")
+            for index, pin in indexed:
+                for name, vector, scale in vectors:
+                    lines += [f"meas dc level find {vector} at = {pin}",
+                              f"let level = level * {scale}",
+                              f'echo "circuit_{name}_{index} = $&level"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -413,10 +413,10 @@ both LED pins on the LED load model (one white LED behind 1 m of cable).
    :alt: loop gain magnitude and phase
 
    Figure 1. Loop gain at tt on the extracted array, with the LED pins
-   near 0.7 V and near 3.6 V, from the stb bench
-   (``signoff sim signoff/valsink.toml stb --corner tt``) of commit
-   3fdc472 on 2026-12-23. The phase margin is 85.1 deg with the pins near
-   0.7 V and 85.6 deg near 3.6 V, at a unity-gain frequency of 0.664 MHz.
+   near 0.7 V and near 3.6 V, from the stb bench at tt in the
+   clean-clone ``.ci/run`` of commit 83c7333 on 2026-12-24. The phase
+   margin is 86.4 deg with the pins near 0.7 V and 86.5 deg near 3.6 V, at
+   a unity-gain frequency of 0.691 MHz.
 
 5.2 Enable transient
 --------------------

@@ -663,15 +663,16 @@ schematic netlist start from their own array's solution, as the extracted
 netlist does from its own; each netlist ignores the other's names with a
 warning.
 
-The trim and model decks first swept the LED pin from 0.7 V, and at that
-first point plain Newton from the guess, taken at 1.5 V, failed at tt, and
-each such deck spent minutes in gmin stepping. Every DC sweep solves its
+The trim decks first swept the LED pin from 0.7 V, and at that first point
+plain Newton from the guess, taken at 1.5 V, failed at tt, and each such
+deck spent minutes in gmin stepping. Every DC sweep solves its
 first point afresh, so a sweep per pin from 1.5 V would repeat that solve
 for each pin. The pin source now follows one path, as a piecewise-linear
 function of a swept source that steps through whole numbers: from 1.5 V
 down through the lower pins, then up through the higher ones, in steps of
-at most 0.3 V (trim.pin_path), so that each deck or each trim code solves
-one point from the guess and the rest by continuation. The op bench sets
+at most 0.3 V (trim.pin_path), so that each deck solves one point from the
+guess and the rest by continuation. The model deck took the same path for
+one run and then went back to its earlier form (design note 40). The op bench sets
 each LED supply to the LED's forward voltage, through a controlled source,
 plus 1.5 V, so one operating point holds both, where it took two.
 
@@ -708,6 +709,26 @@ iterations on each netlist (ratio 1.0, 15 and 19 s of CPU); the op bench
 converged by plain Newton at VDD 3.3 and 3.6 V and by gmin stepping at
 3.0 V; the trim decks converged by plain Newton at VDD 3.3 and 3.6 V and
 fell back to gmin stepping at 3.0 V, with the same trimmed currents as
-before (23.927 to 24.149 mA); the model deck fell back at code 21, far from
-the guessed code 16, and model_match was -0.0032%. Points away from the
-guessed code and VDD keep gmin stepping as their fallback.
+before (23.927 to 24.149 mA). Points away from the guessed code and VDD
+keep gmin stepping as their fallback. In the clean-clone run of commit
+83c7333 the trim bench still took 2,698 s of CPU, against 2,305 s in the
+run of cf1ea63, so the path saved nothing there; op took 300 s against
+2,398 s, and stb with stb_open 900 s against 2,326 s.
+
+40 Planted trim-bit slip not caught at tt
+=========================================
+
+In the clean-clone run of commit 83c7333 every row was met, but the fault
+swapped_trim_bits was not counted as caught: in the faulted copy at tt the
+model bench's whole-circuit deck, which then took the pin path of design
+note 39, found its operating point at code 21 only by the transient
+fallback (gmin and source stepping failed), and model.py refuses such a
+point, so model_match had no value at tt. The faulted circuit sits at codes
+8 and 13, far from the guessed code 16. The model deck is back to its
+form of commit cf1ea63, one operating point at code 16 and one sweep of
+the pin from 0.7 to 3.6 V at code 21, which caught the fault at every
+corner in the run of that commit. With it, ``signoff sim
+signoff/valsink.toml model --corner tt`` on a copy with the fault's patch
+applied gave model_match 10.88% (caught), and on the project -0.0032%
+(met), each in about 14 minutes. The faulted copy was not run at ss_cold
+or ff_hot, and this form has not been through ``.ci/run``.

@@ -26,6 +26,7 @@ NETLIST = {
     "dc_led":      "extracted array",
     "dc_vdd":      "extracted array",
     "stb":         "extracted array",
+    "stb_open":    "extracted array",
     "atest":       "extracted array",
     "iq":          "extracted array",
     "enable":      "extracted array",

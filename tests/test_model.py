@@ -502,22 +502,20 @@ class Modes(unittest.TestCase):
 
 class CircuitDeck(unittest.TestCase):
 
-    def test_one_sweep_for_each_code(self):
+    def test_one_solve_for_each_code(self):
         deck = model.circuit_deck("h.spice", "n.spice", ((16, 1.5), (21, 0.7), (21, 1.5), (21, 3.6)))
         self.assertEqual(deck.count("\nop\n"), 1)
-        self.assertEqual(deck.count("\ndc vpath 0 13.5 1\n"), 1)
-        self.assertIn("Bled    led 0 V = pwl(v(path), 0, 1.5, 1, 1.233333333,", deck)
-        self.assertLess(deck.index("alterparam code = 21"), deck.index("dc vpath"))
+        self.assertEqual(deck.count("\ndc vled 0.7 3.6 0.1\n"), 1)
+        self.assertLess(deck.index("alterparam code = 21"), deck.index("dc vled"))
 
     def test_indices_follow_the_points(self):
         deck = model.circuit_deck("h.spice", "n.spice", ((21, 3.6), (16, 1.5), (21, 0.7)))
         lines = deck.splitlines()
         first = lines.index('echo "circuit_led1_ma_0 = $&level"')
-        self.assertEqual(lines[first - 1], "let level = i(vmeter1)[13] * 1000")
+        self.assertEqual(lines[first - 2], "meas dc level find i(vmeter1) at = 3.6")
         third = lines.index('echo "circuit_led1_ma_2 = $&level"')
-        self.assertEqual(lines[third - 1], "let level = i(vmeter1)[3] * 1000")
+        self.assertEqual(lines[third - 2], "meas dc level find i(vmeter1) at = 0.7")
         second = lines.index('echo "circuit_led1_ma_1 = $&level"')
-        self.assertEqual(lines[second - 1], "let level = i(vmeter1) * 1000")
         self.assertGreater(second, lines.index("alterparam code = 16"))
 
     def test_equal_pins_of_one_code_fail(self):
