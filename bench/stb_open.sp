@@ -6,8 +6,9 @@ stb_open: loop gain broken at the gate, LED1 open, LED2 near 0.7 V
 * at 0 V, so channel 1's units pull its pin to VSS, the loop regulates on
 * the sense unit alone and detector 1 flags. From zero this operating point
 * failed gmin and source stepping and fell back to the transient operating
-* point, some 13 minutes a solve at tt (design note 38). Plain Newton from
-* the guess of pins at 1.5 V reaches it (design note 39).
+* point, some 13 minutes a solve at tt (design note 38). From the guess of
+* pins at 1.5 V, plain Newton reached it at tt and ff_hot, and gmin stepping
+* at ss_cold, in the clean-clone run of commit 83c7333 (design note 39).
 .param code=16 enable=1
 .include fixture.spice
 .include idle_controller.spice
