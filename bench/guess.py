@@ -7,12 +7,12 @@
     python3 bench/guess.py NODES_TXT COMMIT [SCHEMATIC_NODES_TXT]
 
 NODES_TXT is op_nodes.txt, which the op bench writes at its operating
-point ("print all"), taken on the extracted array as every
-sign-off bench simulates it. SCHEMATIC_NODES_TXT, the same dump from a run
-on the schematic array, adds that array's nodes under their schematic
-names, so that a schematic run (make's, op_time's) starts as near as an
-extracted one; every other node takes its value from NODES_TXT. The files go to bench/guess_valsink.spice
-(nodes under xdut), bench/guess_core.spice (the nodes under xdut.xcore
+point ("print all"), taken on the extracted array as every sign-off bench
+simulates it. SCHEMATIC_NODES_TXT, the same dump from a run on the
+schematic array, adds that array's nodes under their schematic names, so
+that a schematic run (make's, op_time's) starts as near as an extracted
+one; every other node takes its value from NODES_TXT. The files go to
+bench/guess_valsink.spice (nodes under xdut), bench/guess_core.spice (the nodes under xdut.xcore
 renamed under xcore, for the decks that place the core alone) and
 bench/guess_parts.spice (every node under xdut with that prefix dropped, for
 the decks that place the top level's parts themselves, as the stability

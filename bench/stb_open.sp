@@ -17,30 +17,13 @@ stb_open: loop gain broken at the gate, LED1 open, LED2 near 0.7 V
 .include ../build/tmc/valsink_tmc.spice
 .include ../tests/cases/led_load.spice
 
-* The core and the controller as in the top level, with the gate net opened
-* between the amplifier output (gate, named as in the top level so that the
-* guess reaches it) and the array gate (b).
-Xcore vdd vddd 0 led1 led2 vref ibias atest en soft trim0 trim1 trim2 trim3
-+     trim4 sel_rep sel_set sel_gate open1 open2 gate b clr clr_b valsink_core
-Xlsd_pok clr_b clr pok vddd vdd 0 valsink_lsd
-Xtmc  tck tdi rst_n pok sel_rep sel_set sel_gate vddd 0 valsink_tmc
+.include stb_circuit.spice
 
 * ============================================================================
-* Tian probe
+* LED supplies: string 1 open, string 2 with its pin near 0.7 V
 * ============================================================================
-Vprobe b gate dc 0 ac 0
-Iprobe 0 b dc 0 ac 0
-
-* ============================================================================
-* LED loads: string 1 open, string 2 with its pin near 0.7 V
-* ============================================================================
-Iforward 0 forward 24m
-Dforward forward 0 led_white
-Eforward supplies 0 forward 0 1
 Vsupply1 supply1 0 0
 Vsupply2 supply2 supplies 0.7
-Xled1    supply1 led1 led_load
-Xled2    supply2 led2 led_load
 
 .control
 set wr_singlescale

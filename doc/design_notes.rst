@@ -681,7 +681,8 @@ writes bench/guess_parts.spice, every node of the whole circuit with the
 "xdut." prefix dropped, and the deck names the amplifier side of the
 opened gate "gate", as the top level does. The case with LED1 open, whose
 fallbacks ran the deck out of time (design note 38), is now a deck of its
-own, bench/stb_open.sp, with its own row input (stb_open.open_pm_deg).
+own, bench/stb_open.sp, with its own row input (stb_open.open_pm_deg);
+both decks include their circuit from bench/stb_circuit.spice.
 Each LED supply is now the LED's forward voltage, through a controlled
 source, plus the case's pin voltage, so the operating point that only read
 the forward voltage is gone. In ``signoff sim signoff/valsink.toml stb

@@ -136,13 +136,7 @@ def unwrapped_phase(gain):
 def loop_gain_case(folder, case):
     """Frequency, loop gain, unity-gain frequency and margin of one load case."""
     try:
-        frequency, voltages = measure.complex_columns(
-            os.path.join(folder, f"stb_{case}_voltage.txt"), ["v(gate)", "v(b)"])
-        frequency_2, currents = measure.complex_columns(
-            os.path.join(folder, f"stb_{case}_current.txt"), ["i(vprobe)"])
-        if frequency != frequency_2:
-            raise PlotError(f"stb case {case}: the two probe runs differ in frequency")
-        gain = measure.loop_gain(voltages["v(gate)"], voltages["v(b)"], currents["i(vprobe)"])
+        frequency, gain = measure.probe_gain(folder, case)
         ugf, margin = measure.phase_margin(frequency, gain)
     except measure.MeasureError as error:
         raise PlotError(f"stb case {case}: {error}")
