@@ -259,7 +259,7 @@ The IP is specified over the following conditions.
      - Note
    * - VDD
      - 3.0 to 3.6 V
-     -
+     - static, section 11.1
    * - VDDD
      - 1.08 to 1.32 V
      -
@@ -523,7 +523,9 @@ The sink runs only while VDD is above the threshold, and nothing charges
 the node at DC. A VDD dip that does not reach VSS therefore re-arms the
 delay only in part, through the capacitor, and the hold after such a dip
 can be shorter than after a power-up from VSS (Valsink design notes,
-section 26).
+section 26). A dip to 2.0 V and back with 1 us edges fails: once VDD
+returns, the channels rise far above their final current, toward the
+clamp, for a few microseconds.
 
 The following table gives the detector's rising threshold on a slow VDD
 ramp, from the ss_vdd block bench on the schematic netlists of valsink_ss
@@ -1374,7 +1376,11 @@ VREF from a low impedance.
 
 Any difference between the ripple on VDD and on VREF appears in the
 current, at 0.17% per millivolt, up to the loop's unity-gain frequency
-(0.664 MHz at tt in the run of Figure 1). VREF should therefore be
+(0.664 MHz at tt in the run of Figure 1). VDD ripple and steps also
+reach the current when VREF follows VDD exactly, through the amplifier's
+output stage, and the faster they are, the more they move it. A VDD step
+from 3.0 to 3.6 V and back within a few microseconds fails, driving both
+channels far outside 24 mA +-5% for a few microseconds. VREF should be
 decoupled to VDD, not to VSS. Every bench drives VREF 0.6 V below VDD
 through 10 Ohm, and no bench applies ripple.
 
@@ -1384,8 +1390,9 @@ through 10 Ohm, and no bench applies ripple.
 The IP holds no supply decoupling of its own. Every bench drives VDD and
 VDDD from ideal sources, so no decoupling value is derived here. The
 chip's VDD decoupling must keep VDD - VREF within the error that the
-application allows (section 11.1). The supplies must follow the rules of
-section 3.3.
+application allows, and VDD itself free of fast steps and ripple
+(section 11.1). The row vdd_regulation is a DC figure. The supplies must
+follow the rules of section 3.3.
 
 11.3 LED load
 -------------

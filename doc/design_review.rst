@@ -253,6 +253,12 @@ calculation. The following table lists the serious cases of that round.
      - R4 cites the computed source offsets with the 0.375 mV bar, and
        return_offset is named a symmetry check.
      - rows sense_offset and replica_offset
+   * - D6
+     - The datasheet implies VDD steps and ripple do no harm while VREF
+       follows VDD; fast ones move the current far outside 24 mA +-5%.
+     - serious
+     - Sections 3.2, 6.2, 11.1 and 11.2 say so.
+     - datasheet; no limit, no row
    * - M1
      - An opening string collapses vcasc by about 0.3 V, and the other
        channel and the sense unit lose their current for microseconds.
