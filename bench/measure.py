@@ -2,11 +2,13 @@
 # ----------------------------------------------------------------------------
 # measure.py    loop gain and settling figures from bench data
 # ----------------------------------------------------------------------------
-"""Post-processing of the stb and enable benches.
+"""Post-processing of the stb, enable, enable_soft, turnoff and ramp benches.
 
 Usage: measure.py stb DIR      prints pm_deg and ugf_mhz of each load case
        measure.py stb_open DIR prints open_pm_deg and open_ugf_mhz with LED1 open
-       measure.py enable DIR   prints the start-up and soft-start figures, worst channel
+       measure.py enable DIR   prints the power-up and EN step figures with SOFT low
+       measure.py enable_soft DIR  prints the same with SOFT high
+       measure.py turnoff DIR  prints the figures of EN falling from full current
        measure.py ramp DIR     prints the figures of one soft-start ramp to its end
 
 The benches write their vectors with wrdata (wr_singlescale, wr_vecnames).
@@ -259,84 +261,137 @@ def enable_step(table, record):
     return rising
 
 
-def enable(folder):
-    """Power-up and EN steps at both SOFT levels.
+def read_records(folder, names):
+    """{name: record} of the named enable records in a run folder."""
+    return {name: read_record(os.path.join(folder, f"{name}.txt")) for name in names}
 
-    enable.txt            SOFT low, power-up with EN high, then EN falls
-    enable_step.txt       SOFT low, power-up with EN low, then EN rises
-    enable_soft.txt       SOFT high, power-up with EN high, to 10% of final
-    enable_soft_step.txt  SOFT high, power-up with EN low, then EN rises,
-                          to 10% of final
+
+def check_solved(folder):
+    """Refuse a run whose operating point ngspice found only by its transient
+    fallback: that point need not be the settled one that the figures assume."""
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            log = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if "transient op started" in log.lower():
+        raise MeasureError("run.log: an operating point was found by the transient fallback")
+
+
+def powerup_enabled(table, record):
+    """Rise of the internal enable in a record that powers up with EN high,
+    with EN high to its end."""
+    if min(window_values(table, "en", 11e-6, table["time"][-1] + 1)) < 0.5 * max(table["en"]):
+        raise MeasureError(f"{record}: EN falls during the power-up")
+    return first_edge(table, "en_ok", 0.5 * max(table["en_ok"]), 1, table["time"][0])
+
+
+def enable(folder):
+    """Power-up with EN high and an EN step, SOFT low.
+
+    enable.txt       power-up with EN high, EN high to the record's end
+    enable_step.txt  power-up with EN low, then EN rises
     Every figure is the worst of both channels.
 
-    peak_ma     largest current at either power-up with EN high
-    start_us    from the start of enable.txt until within 5% of the value
-                before EN falls
-    settle_us   from the SOFT low EN rise until within 2% of the record's
-                last value (last exit from the band)
-    powerup_settle_us  from the internal enable at power-up until within 2%
-                of the value before EN falls
-    peak_pct    largest current over final in any record, in percent; final
-                is the settled value of the SOFT low EN step, and of the
-                power-up itself for enable.txt, which is read until EN falls
-    turnoff_pct largest current from the last sample before EN falls in
-                enable.txt, over that sample, in percent
-    delay_us    from the EN rise, or the internal enable at power-up, until
-                10% of final, SOFT high
-    false_flags rising edges of either OPEN flag in every record
+    peak_ma     largest current of enable.txt
+    start_us    from the start of enable.txt until within 5% of its last value
+    settle_us   from the EN rise until within 2% of the last value of
+                enable_step.txt (last exit from the band)
+    powerup_settle_us  from the internal enable of enable.txt until within 2%
+                of its last value
+    peak_pct    largest current over the record's last value, either record,
+                in percent
+    false_flags rising edges of either OPEN flag in either record
     """
-    runs = {name: read_record(os.path.join(folder, f"{name}.txt"))
-            for name in ("enable", "enable_step", "enable_soft", "enable_soft_step")}
-    run, step, soft, soft_step = runs.values()
+    runs = read_records(folder, ("enable", "enable_step"))
+    run, step = runs.values()
     logic = 0.5 * max(max(table["en"]) for table in runs.values())
-
     time = run["time"]
-    falling = first_edge(run, "en", 0.5 * max(run["en"]), -1, time[0])
-    enabled = first_edge(run, "en_ok", 0.5 * max(run["en_ok"]), 1, time[0])
-    if enabled > falling:
-        raise MeasureError("enable.txt: the internal enable rises only after EN falls")
+    enabled = powerup_enabled(run, "enable.txt")
     rising = enable_step(step, "enable_step.txt")
-    soft_rising = enable_step(soft_step, "enable_soft_step.txt")
-    soft_enabled = first_edge(soft, "en_ok", 0.5 * max(soft["en_ok"]), 1, soft["time"][0])
 
-    peak = worst([max(window_values(table, channel, table["time"][0], stop))
-                  for table, stop in ((run, falling), (soft, soft["time"][-1] + 1))
-                  for channel in CHANNELS])
-    print(f"peak_ma = {peak * 1e3:.4f}")
+    print(f"peak_ma = {worst([max(run[channel]) for channel in CHANNELS]) * 1e3:.4f}")
 
-    windows = {"start_us": (run, time[0], falling, 0.05),
+    end = time[-1] + 1
+    windows = {"start_us": (run, time[0], end, 0.05),
                "settle_us": (step, rising, step["time"][-1] + 1, 0.02),
-               "powerup_settle_us": (run, enabled, falling, 0.02)}
+               "powerup_settle_us": (run, enabled, end, 0.02)}
     for figure, (table, start, stop, band) in windows.items():
         values = [settle_time(table["time"], table[channel], start, stop, band) * 1e6
                   for channel in CHANNELS]
         print(f"{figure} = {worst(values):.4f}")
 
-    finals = {channel: step[channel][-1] for channel in CHANNELS}
-    powerup_finals = {channel: window_values(run, channel, time[0], falling)[-1]
-                      for channel in CHANNELS}
-    if min(finals.values()) <= 0 or min(powerup_finals.values()) <= 0:
-        raise MeasureError("a channel carries no current after its SOFT low start")
-    cases = [(run, falling, powerup_finals), (step, None, finals), (soft, None, finals),
-             (soft_step, None, finals)]
-    over = worst([(max(window_values(table, channel, table["time"][0],
-                                     stop if stop else table["time"][-1] + 1))
-                   / final[channel] - 1) * 100
-                  for table, stop, final in cases for channel in CHANNELS])
+    finals = {name: {channel: table[channel][-1] for channel in CHANNELS}
+              for name, table in runs.items()}
+    if min(min(values.values()) for values in finals.values()) <= 0:
+        raise MeasureError("a channel carries no current at the end of a record")
+    over = worst([(max(table[channel]) / finals[name][channel] - 1) * 100
+                  for name, table in runs.items() for channel in CHANNELS])
     print(f"peak_pct = {over:.4f}")
+    print(f"false_flags = {flag_count(runs.values(), logic)}")
 
-    # from the last sample before EN falls, so that no rise reads 0, not less
-    before = max(moment for moment in time if moment < falling)
-    turnoff = worst([(max(window_values(run, channel, before, time[-1] + 1))
-                      / powerup_finals[channel] - 1) * 100 for channel in CHANNELS])
-    print(f"turnoff_pct = {turnoff:.4f}")
 
+def enable_soft(folder):
+    """Power-up with EN high and an EN step, SOFT high.
+
+    soft_final.txt        both final currents, from the operating point of the
+                          powered, enabled part with SOFT high
+    enable_soft.txt       power-up with EN high, to past 10% of final
+    enable_soft_step.txt  power-up with EN low, then EN rises, to past 10% of
+                          final
+    Every figure is the worst of both channels.
+
+    peak_ma     largest current of enable_soft.txt
+    peak_pct    largest current over final, either record, in percent
+    delay_us    from the EN rise, or the internal enable at power-up, until
+                10% of final
+    false_flags rising edges of either OPEN flag in either record
+    """
+    check_solved(folder)
+    finals = read_finals(os.path.join(folder, "soft_final.txt"))
+    runs = read_records(folder, ("enable_soft", "enable_soft_step"))
+    soft, soft_step = runs.values()
+    logic = 0.5 * max(max(table["en"]) for table in runs.values())
+    soft_enabled = powerup_enabled(soft, "enable_soft.txt")
+    soft_rising = enable_step(soft_step, "enable_soft_step.txt")
+
+    print(f"peak_ma = {worst([max(soft[channel]) for channel in CHANNELS]) * 1e3:.4f}")
+    over = worst([(max(table[channel]) / finals[channel] - 1) * 100
+                  for table in runs.values() for channel in CHANNELS])
+    print(f"peak_pct = {over:.4f}")
     delays = [first_reach(table, channel, 0.1 * finals[channel], start) - start
               for table, start in ((soft, soft_enabled), (soft_step, soft_rising))
               for channel in CHANNELS]
     print(f"delay_us = {worst(delays) * 1e6:.4f}")
-
     print(f"false_flags = {flag_count(runs.values(), logic)}")
+
+
+def turnoff(folder):
+    """EN falls from full current after a power-up with EN high, SOFT low.
+
+    turnoff.txt  power-up with EN high, then EN falls
+    Every figure is the worst of both channels.
+
+    turnoff_pct largest current from the last sample before EN falls, over
+                that sample, in percent
+    false_flags rising edges of either OPEN flag
+    """
+    run = read_record(os.path.join(folder, "turnoff.txt"))
+    time = run["time"]
+    falling = first_edge(run, "en", 0.5 * max(run["en"]), -1, time[0])
+    enabled = first_edge(run, "en_ok", 0.5 * max(run["en_ok"]), 1, time[0])
+    if enabled > falling:
+        raise MeasureError("turnoff.txt: the internal enable rises only after EN falls")
+    # from the last sample before EN falls, so that no rise reads 0, not less
+    before = max(moment for moment in time if moment < falling)
+    full = {channel: window_values(run, channel, before, falling)[0] for channel in CHANNELS}
+    if min(full.values()) <= 0:
+        raise MeasureError("turnoff.txt: a channel carries no current before EN falls")
+    turnoff = worst([(max(window_values(run, channel, before, time[-1] + 1))
+                      / full[channel] - 1) * 100 for channel in CHANNELS])
+    print(f"turnoff_pct = {turnoff:.4f}")
+    print(f"false_flags = {flag_count([run], 0.5 * max(run['en']))}")
 
 
 def read_finals(path):
@@ -404,11 +459,13 @@ def ramp(folder):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("stb", "stb_open", "enable", "ramp"):
+    entries = {"stb": stb, "stb_open": stb_open, "enable": enable,
+               "enable_soft": enable_soft, "turnoff": turnoff, "ramp": ramp}
+    if len(argv) != 3 or argv[1] not in entries:
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        {"stb": stb, "stb_open": stb_open, "enable": enable, "ramp": ramp}[argv[1]](argv[2])
+        entries[argv[1]](argv[2])
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

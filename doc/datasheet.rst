@@ -432,7 +432,9 @@ first.
 
    Figure 2. Channel currents, gate and EN at tt on the extracted array,
    from the first transient of the enable bench in the clean-clone CI run
-   of commit cf1ea63 on 2026-12-24 (section 4 gives its figures).
+   of commit cf1ea63 on 2026-12-24 (section 4 gives its figures). That
+   transient, power-up with EN high and the EN fall, is now the turnoff
+   bench's.
 
 In the first design the amplifier's first stage saturated while VDD
 ramped, and both channels rose to the clamp for a few microseconds after
@@ -612,16 +614,18 @@ netlists, at codes 0, 16 and 31 and every corner (signoff sim runs of
      - at most 10 nA
 
 The soft start is held by the rows below. The block rows run at every
-corner. On the whole circuit, the enable bench runs four transients at
-every corner, each from its own power-up. VDD, VDDD and the LED supply
-rise together from 1 to 11 us along a smooth step, and the LED supply
-holds each pin near 3.6 V at 24 mA. With SOFT low, the first transient
-powers up with EN high, so the channels start when the VDD detector
-releases the internal enable, and EN then falls from full current at
-45 us. The second powers up with EN low and raises EN at 40 us, after the
-detector's delay at every corner. The third and fourth repeat these starts
-with SOFT high and follow the ramp to 10% of final. The ramp bench follows
-the whole ramp at tt only, because it costs about 300 s of CPU a corner.
+corner. On the whole circuit, three benches run five transients at every
+corner, each from its own power-up. VDD, VDDD and the LED supply rise
+together from 1 to 11 us along a smooth step, and the LED supply holds
+each pin near 3.6 V at 24 mA. The enable bench, with SOFT low, powers up
+once with EN high, so the channels start when the VDD detector releases
+the internal enable, and once with EN low, raising EN at 40 us, after the
+detector's delay at every corner. The enable_soft bench repeats these
+starts with SOFT high and follows the ramp past 10% of final, the final
+current coming from an operating point of the powered, enabled part. The
+turnoff bench powers up with EN high and SOFT low and lets EN fall from
+full current at 45 us. The ramp bench follows the whole ramp at tt only,
+because it costs about 300 s of CPU a corner.
 The whole-circuit figures are in section 4, which is generated from a
 signoff run report.
 

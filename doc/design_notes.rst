@@ -733,3 +733,51 @@ signoff/valsink.toml model --corner tt`` on a copy with the fault's patch
 applied gave model_match 10.88% (caught), and on the project -0.0032%
 (met), each in about 14 minutes. The faulted copy was not run at ss_cold
 or ff_hot, and this form has not been through ``.ci/run``.
+
+41 Enable bench past signoff's run limit on a slower machine
+============================================================
+
+On a 2-core machine the clean-clone ``.ci/run`` of commit decdd3c ended
+with valsink SIGNOFF FAIL, its spec check failed, while its planted faults
+took 1,784 s against 920 s in the two-core run of the same commit on this
+machine, so that machine ran at about half the speed. Its log did not name
+the failing row. The enable bench ran all four of its transients in one
+ngspice run: ``signoff sim signoff/valsink.toml enable --corner tt`` took
+1,297 s of CPU here, the array's extraction included, with six such runs
+on the eight cores, and its transients took 1,093 s at ss_cold. At half
+the speed such a run would pass signoff's limit of 30 minutes a run, and a
+run that does fails, with every row it feeds left without a figure. No
+other run of valsink's spec check came near it: in a spec run here on four
+of the cores, its longest took 475 s (a trim point at tt, 27 C and 3.0 V).
+
+The enable bench is now three benches, each a run of its own, on the
+circuit of bench/enable_circuit.spice:
+
+* enable, SOFT low: power-up with EN high to 45 us, and power-up with EN
+  low and the EN rise at 40 us.
+* enable_soft, SOFT high: the same two starts, each to past 10% of final.
+* turnoff: power-up with EN high and SOFT low, and EN falling from full
+  current at 45 us, which was the first transient of the old bench.
+
+The SOFT high records end part way up the ramp, and their final current
+had come from the SOFT low EN step's last value. enable_soft takes it from
+an operating point of the powered, enabled part with SOFT high, solved
+from the operating-point guess, and measure.py refuses that run if an
+operating point fell back to the transient. Its power-ups set noopiter
+again, as plain Newton from the guess at VDD 0 V only delayed gmin
+stepping. Rows that read all four records now have one row for each bench
+with the same limit: stack_voltage, open_false_flags (with _soft and
+_turnoff rows), powerup_peak and softstart_peak (with _soft rows).
+enable_soft's peak_pct is printed as it is, far below zero, since its
+records end part way up the ramp.
+
+In ``signoff sim`` runs of the three benches at tt, ss_cold and ff_hot on
+the extracted array every row was met, and every figure was the one of
+the old bench (tt, ss_cold, ff_hot: start_us 33.092, 35.007, 30.271;
+settle_us 4.7127, 5.616, 3.9928; stack_max_v 2.4939, 2.4282, 2.8816 at
+the worst of the three benches; turnoff_pct 0), except delay_us, which
+moved by at most 0.025 us (29.591 to 29.566 us at tt) with its new final.
+The operating point's final currents equalled the SOFT low step's last
+values to the printed digit (24.0083, 22.0044 and 26.3339 mA). The
+largest run now simulates 9,014 time points (enable_soft at ss_cold),
+against 21,834 for the old bench at ss_cold.

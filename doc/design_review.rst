@@ -62,7 +62,9 @@ The following table lists every serious case with its fix and coverage.
      - serious
      - Protection device, vcasc at VDD while disabled, gate discharged
        over at least 100 ns.
-     - ``enable.stack_max_v`` (row stack_voltage)
+     - ``enable.stack_max_v``, ``enable_soft.stack_max_v`` and
+       ``turnoff.stack_max_v`` (rows stack_voltage, stack_voltage_soft and
+       stack_voltage_turnoff)
    * - R6
      - With VDDD absent the shifter latches hold any state, so EN and
        the mux selects can be on.
@@ -98,9 +100,11 @@ The following table lists every serious case with its fix and coverage.
        protection device, whose gate is at 0 V.
      - serious
      - An LED pin must not exceed 3.6 V while VDD is absent, so the LED
-       supply follows VDD (datasheet, section 3.3). The enable bench ramps
-       the LED supply with VDD.
-     - ``enable.stack_max_v`` (row stack_voltage)
+       supply follows VDD (datasheet, section 3.3). The enable,
+       enable_soft and turnoff benches ramp the LED supply with VDD.
+     - ``enable.stack_max_v``, ``enable_soft.stack_max_v`` and
+       ``turnoff.stack_max_v`` (rows stack_voltage, stack_voltage_soft and
+       stack_voltage_turnoff)
    * - S2
      - After a VDDD dropout with the channels on, the detector releases
        near 0.7 V, before the shifter can follow its low input, and the
@@ -133,8 +137,10 @@ The following table lists every serious case with its fix and coverage.
      - serious
      - Peak printed and held at the clamp's 40 mA. The soft start's VDD
        detector now holds the enable until VDD has settled (M2, M3).
-     - ``enable.peak_ma`` (row powerup_peak), ``enable.peak_pct`` (row
-       softstart_peak)
+     - ``enable.peak_ma`` and ``enable_soft.peak_ma`` (rows powerup_peak
+       and powerup_peak_soft), ``enable.peak_pct`` and
+       ``enable_soft.peak_pct`` (rows softstart_peak and
+       softstart_peak_soft)
    * - C3
      - The extracted array with the schematic's fingers would hold 6,760
        devices and stop CI.
@@ -178,8 +184,8 @@ The minor findings of the second round are handled as follows. The sense
 and replica units put one main finger in each row, cross-coupled, so their
 centroids fall on the channels' centroid in x and y (l1). Probes into the
 array follow the names of the extracted netlist: the layout labels the inner
-nets of channel unit a1, so the enable bench reads ``xa1_nc`` and
-``xa1_nm`` (l2). The kit draws length mismatch once per device, so the
+nets of channel unit a1, so the enable, enable_soft and turnoff benches
+read ``xa1_nc`` and ``xa1_nm`` (l2). The kit draws length mismatch once per device, so the
 two-finger unit's sigma of 0.45% is a model effect (l3). TopMetal2 is drawn
 as strips of at most 22.5 um joined by bridges, the gaps being the slots,
 and the return computation uses the strips' own widths (l4). The wire loads

@@ -147,21 +147,22 @@ def loop_gain_case(folder, case):
             "margin": margin}
 
 
-def enable_record(folder):
-    """Time, EN, both channel currents and the gate of the enable bench."""
+def turnoff_record(folder):
+    """Time, EN, both channel currents and the gate of the turnoff bench:
+    power-up with EN high, then EN falls."""
     try:
-        _, currents = measure.read_table(os.path.join(folder, "enable.txt"))
-        _, gate = measure.read_table(os.path.join(folder, "enable_gate.txt"))
+        _, currents = measure.read_table(os.path.join(folder, "turnoff.txt"))
+        _, gate = measure.read_table(os.path.join(folder, "turnoff_gate.txt"))
     except measure.MeasureError as error:
         raise PlotError(str(error))
     for name in ("time", "en", "i1", "i2"):
         if name not in currents:
-            raise PlotError(f"vector {name} missing from enable.txt")
+            raise PlotError(f"vector {name} missing from turnoff.txt")
     for name in ("time", "gate"):
         if name not in gate:
-            raise PlotError(f"vector {name} missing from enable_gate.txt")
+            raise PlotError(f"vector {name} missing from turnoff_gate.txt")
     if currents["time"] != gate["time"]:
-        raise PlotError("enable.txt and enable_gate.txt have different time points")
+        raise PlotError("turnoff.txt and turnoff_gate.txt have different time points")
     return {"time_us": [moment * 1e6 for moment in currents["time"]],
             "en": currents["en"],
             "i1_ma": [value * 1e3 for value in currents["i1"]],
@@ -307,7 +308,7 @@ def draw_enable(record, folder, run):
         axis.grid(True, alpha=0.3)
         axis.legend(loc="center right")
     _save(pyplot, figure, os.path.join(folder, "enable.png"),
-          "enable bench at tt, extracted array", run)
+          "turnoff bench at tt, extracted array", run)
 
 
 def draw_softstart(record, folder, run, netlist):
@@ -345,7 +346,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots")
     parser.add_argument("--curves", help="folder of the model's curve files")
     parser.add_argument("--stb", help="run folder of the stb bench")
-    parser.add_argument("--enable", help="run folder of the enable bench")
+    parser.add_argument("--turnoff", help="run folder of the turnoff bench")
+    parser.add_argument("--enable", help="run folder of the enable bench, with --ramp")
     parser.add_argument("--ramp", help="run folder of the ramp bench, with --enable")
     parser.add_argument("--open", help="run folder of the open bench")
     parser.add_argument("--netlist", default="extracted array",
@@ -353,10 +355,11 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="commit and date of the runs")
     parser.add_argument("--out", default="doc/plots")
     options = parser.parse_args(argv)
-    if not (options.curves or options.stb or options.enable or options.open):
-        parser.error("name at least one of --curves, --stb, --enable, --open")
-    if options.ramp and not options.enable:
-        parser.error("--ramp needs --enable, whose EN step gives the SOFT low curve")
+    if not (options.curves or options.stb or options.turnoff or options.ramp or options.open):
+        parser.error("name at least one of --curves, --stb, --turnoff, --ramp, --open")
+    if bool(options.ramp) != bool(options.enable):
+        parser.error("--ramp and --enable go together: the enable bench's EN step gives "
+                     "the SOFT low curve")
 
     try:
         curves = model_curves(options.curves) if options.curves else None
@@ -368,11 +371,12 @@ def main(argv=None):
                 print(f"plots.py: stb case {case}: pm_deg = {data['margin']:.3f}, "
                       f"ugf_mhz = {data['ugf'] / 1e6:.4f}")
         record = None
-        if options.enable:
-            check_log(options.enable)
-            record = enable_record(options.enable)
+        if options.turnoff:
+            check_log(options.turnoff)
+            record = turnoff_record(options.turnoff)
         soft = None
         if options.ramp:
+            check_log(options.enable)
             check_log(options.ramp)
             soft = softstart_record(options.enable, options.ramp)
         opening = None

@@ -30,6 +30,8 @@ NETLIST = {
     "atest":       "extracted array",
     "iq":          "extracted array",
     "enable":      "extracted array",
+    "enable_soft": "extracted array",
+    "turnoff":     "extracted array",
     "func":        "extracted array",
     "seq":         "extracted array",
     "vref_fault":  "extracted array",

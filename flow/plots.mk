@@ -30,14 +30,16 @@ plots-model: $(PLOT_PYTHON) model-curves
 # Loop gain, enable, soft start and open LED
 # ============================================================================
 # The benches run one after the other at tt, and each extracts the array
-# first, about 40 minutes in all.
+# first.
 plots-benches: $(PLOT_PYTHON) tmc layout
 	$(SIGNOFF) sim signoff/valsink.toml stb --corner tt
 	$(SIGNOFF) sim signoff/valsink.toml enable --corner tt
+	$(SIGNOFF) sim signoff/valsink.toml turnoff --corner tt
 	$(SIGNOFF) sim signoff/valsink.toml ramp --corner tt
 	$(SIGNOFF) sim signoff/valsink.toml open --corner tt
 	$(PLOT_PYTHON) doc/plots.py --run "$(PLOT_RUN)" --out $(PLOT_DIR) \
 	    --stb $(SIM_DIR)/valsink.sim.stb/spec/stb/tt \
+	    --turnoff $(SIM_DIR)/valsink.sim.turnoff/spec/turnoff/tt \
 	    --enable $(SIM_DIR)/valsink.sim.enable/spec/enable/tt \
 	    --ramp $(SIM_DIR)/valsink.sim.ramp/spec/ramp/tt \
 	    --open $(SIM_DIR)/valsink.sim.open/spec/open/tt

@@ -4,6 +4,7 @@
 import cmath
 import math
 import os
+import shutil
 import sys
 import tempfile
 import unittest
@@ -41,15 +42,16 @@ def gaussian(time, centre, width):
 def enable_records(taus=(1e-6, 2e-6), bumps=(0.0, 0.0), soft_bump=0.0, late_spike=0.0,
                    soft_delays=(5e-6, 5e-6), soft_step_delays=(5e-6, 5e-6), flag_pulse=None,
                    step_lag=0.1e-6):
-    """The four records of the enable bench, each from 0 to 70 us or more.
+    """The records of the enable, enable_soft and turnoff benches.
 
-    enable: EN high, internal enable at 30 us, EN falls at 60 us.
+    enable: EN high, internal enable at 30 us, to 60 us.
     enable_step: EN and, step_lag later, the internal enable rise at 40 us;
-    its time constants are 1.5 times taus.
+    its time constants are 1.5 times taus; to 70 us.
     enable_soft: EN high, internal enable at 30 us, into a 150 us ramp that
     starts after soft_delays, to 80 us.
     enable_soft_step: as enable_step, into a ramp after soft_step_delays,
     to 90 us.
+    turnoff: as enable, with EN falling at 60 us, to 70 us.
     Each channel of enable may carry a 1 us Gaussian bump at 40 us, both
     channels of enable_soft one at 50 us and of enable_step a spike at 45 us.
     flag_pulse names the record whose OPEN1 pulses at 50 us.
@@ -57,8 +59,10 @@ def enable_records(taus=(1e-6, 2e-6), bumps=(0.0, 0.0), soft_bump=0.0, late_spik
     def current(name, time, channel):
         tau = taus[channel]
         if name == "enable":
-            value = exponential(time - 30e-6, tau) if time < 60e-6 else 0.0
+            value = exponential(time - 30e-6, tau)
             return value + bumps[channel] * gaussian(time, 40e-6, 1e-6)
+        if name == "turnoff":
+            return exponential(time - 30e-6, tau) if time < 60e-6 else 0.0
         if name == "enable_step":
             value = exponential(time - 40e-6, 1.5 * tau)
             return value + late_spike * gaussian(time, 45e-6, 0.1e-6)
@@ -68,13 +72,13 @@ def enable_records(taus=(1e-6, 2e-6), bumps=(0.0, 0.0), soft_bump=0.0, late_spik
         return ramp(time - 40e-6, soft_step_delays[channel], 150e-6)
 
     records = {}
-    for name, end in (("enable", 70e-6), ("enable_step", 70e-6), ("enable_soft", 80e-6),
-                      ("enable_soft_step", 90e-6)):
+    for name, end in (("enable", 60e-6), ("enable_step", 70e-6), ("enable_soft", 80e-6),
+                      ("enable_soft_step", 90e-6), ("turnoff", 70e-6)):
         rows = []
         for index in range(round(end / 10e-9) + 1):
             time = index * 10e-9
-            if name in ("enable", "enable_soft"):
-                en = 1.2 if time < 60e-6 or name == "enable_soft" else 0.0
+            if name in ("enable", "enable_soft", "turnoff"):
+                en = 0.0 if name == "turnoff" and time >= 60e-6 else 1.2
                 en_ok = 3.3 if 30e-6 <= time and en else 0.0
             else:
                 en = 1.2 if time >= 40e-6 else 0.0
@@ -86,23 +90,36 @@ def enable_records(taus=(1e-6, 2e-6), bumps=(0.0, 0.0), soft_bump=0.0, late_spik
     return records
 
 
-def write_enable(folder, records):
+BENCH_RECORDS = {"enable": ("enable", "enable_step"),
+                 "enable_soft": ("enable_soft", "enable_soft_step"),
+                 "turnoff": ("turnoff",)}
+CLEAN_LOG = "model_circuit_clean.log"
+
+
+def write_enable(folder, records, finals=(FINAL, FINAL), log=CLEAN_LOG):
+    """Every record, the SOFT high final currents and a run.log of a
+    clean solve; finals or log None leave that file out."""
     for name, rows in records.items():
         write_table(os.path.join(folder, f"{name}.txt"), ENABLE_NAMES, rows)
+    if finals is not None:
+        with open(os.path.join(folder, "soft_final.txt"), "w") as handle:
+            handle.write(" ".join(f"{value:.9e}" for value in finals) + "\n")
+    if log is not None:
+        shutil.copy(os.path.join(CASES, log), os.path.join(folder, "run.log"))
 
 
-def enable_figures(records):
+def enable_figures(records, bench="enable", **files):
     with tempfile.TemporaryDirectory() as folder:
-        write_enable(folder, records)
-        output = _capture(measure.enable, folder)
+        write_enable(folder, records, **files)
+        output = _capture(getattr(measure, bench), folder)
     return {name: float(value) for name, value in
             (line.split(" = ") for line in output.splitlines())}
 
 
-def enable_fails(records):
+def enable_fails(records, bench="enable", **files):
     with tempfile.TemporaryDirectory() as folder:
-        write_enable(folder, records)
-        return measure.main(["measure.py", "enable", folder]) == 1
+        write_enable(folder, records, **files)
+        return measure.main(["measure.py", bench, folder]) == 1
 
 
 class LoopGain(unittest.TestCase):
@@ -234,11 +251,17 @@ class Settling(unittest.TestCase):
             self.assertAlmostEqual(figures["peak_ma"], 39.0, places=2)
             self.assertAlmostEqual(figures["peak_pct"], 62.5, places=1)
 
-    def test_enable_peak_reads_soft_powerup(self):
+    def test_soft_peak_reads_soft_powerup(self):
         # the ramp stands at 15/150 of final at 50 us
-        figures = enable_figures(enable_records(soft_bump=0.030))
+        figures = enable_figures(enable_records(soft_bump=0.030), "enable_soft")
         self.assertAlmostEqual(figures["peak_ma"], 30.0 + 2.4, places=2)
         self.assertAlmostEqual(figures["peak_pct"], 100 * (1.25 + 0.1 - 1), places=1)
+
+    def test_soft_peak_against_operating_point(self):
+        # the same bump over half the final current
+        figures = enable_figures(enable_records(soft_bump=0.030), "enable_soft",
+                                 finals=(FINAL / 2, FINAL / 2))
+        self.assertAlmostEqual(figures["peak_pct"], 100 * (32.4 / 12 - 1), places=1)
 
     def test_enable_peak_ignores_enable_step(self):
         # a spike after the EN step is not part of power-up, but it is over
@@ -247,80 +270,122 @@ class Settling(unittest.TestCase):
         self.assertAlmostEqual(figures["peak_ma"], 24.0, places=2)
         self.assertAlmostEqual(figures["peak_pct"], 100 * (0.5 - math.exp(-5 / 1.5)), places=1)
 
-    def test_enable_peak_ends_at_fall(self):
-        # the power-up record counts until EN falls at 60 us
+    def test_enable_peak_over_record_end(self):
+        # the power-up record is read against its own last value
         records = enable_records(taus=(1e-6, 1e-6))
-        for row in records["enable"]:
-            if 60.5e-6 <= row[0] < 61e-6:
-                row[3] = 0.048
         self.assertAlmostEqual(enable_figures(records)["peak_pct"], 0.0, places=2)
         for row in records["enable"]:
             if 45e-6 <= row[0] < 45.5e-6:
                 row[3] = 0.036
         self.assertAlmostEqual(enable_figures(records)["peak_pct"], 50.0, places=1)
 
+    def test_enable_with_en_fall_fails(self):
+        records = enable_records()
+        records["enable"] = records["turnoff"]
+        self.assertTrue(enable_fails(records))
+
     def test_turnoff_spike_known_answer(self):
         records = enable_records(taus=(1e-6, 1e-6))
-        self.assertAlmostEqual(enable_figures(records)["turnoff_pct"], 0.0, places=3)
-        for row in records["enable"]:
+        self.assertAlmostEqual(enable_figures(records, "turnoff")["turnoff_pct"], 0.0, places=3)
+        for row in records["turnoff"]:
             if 60.5e-6 <= row[0] < 61e-6:
                 row[3] = 0.048
-        self.assertAlmostEqual(enable_figures(records)["turnoff_pct"], 100.0, places=1)
+        self.assertAlmostEqual(enable_figures(records, "turnoff")["turnoff_pct"], 100.0,
+                               places=1)
 
     def test_turnoff_spike_worst_channel_both_orders(self):
         for channel, other in ((3, 4), (4, 3)):
             records = enable_records(taus=(1e-6, 1e-6))
-            for row in records["enable"]:
+            for row in records["turnoff"]:
                 if 60.5e-6 <= row[0] < 61e-6:
                     row[channel] = 0.030
                     row[other] = 0.0264
-            self.assertAlmostEqual(enable_figures(records)["turnoff_pct"], 25.0, places=1)
+            self.assertAlmostEqual(enable_figures(records, "turnoff")["turnoff_pct"], 25.0,
+                                   places=1)
+
+    def test_turnoff_without_current_fails(self):
+        records = enable_records()
+        records["turnoff"] = [row[:3] + [0.0, 0.0] + row[5:] for row in records["turnoff"]]
+        self.assertTrue(enable_fails(records, "turnoff"))
+
+    def test_turnoff_without_fall_fails(self):
+        records = enable_records()
+        records["turnoff"] = records["enable"]
+        self.assertTrue(enable_fails(records, "turnoff"))
 
     def test_soft_delay_both_records_both_orders(self):
         # 10% of a 150 us ramp is 15 us after its start
         for soft, soft_step in (((5e-6, 20e-6), (2e-6, 3e-6)), ((20e-6, 5e-6), (2e-6, 3e-6)),
                                 ((2e-6, 3e-6), (5e-6, 20e-6)), ((2e-6, 3e-6), (20e-6, 5e-6))):
-            figures = enable_figures(enable_records(soft_delays=soft, soft_step_delays=soft_step))
+            figures = enable_figures(enable_records(soft_delays=soft, soft_step_delays=soft_step),
+                                     "enable_soft")
             self.assertAlmostEqual(figures["delay_us"], 35.0, places=1)
 
+    def test_soft_delay_scales_with_final(self):
+        # 10% of final lies 15 us into the 150 us ramp, 30 us with twice the
+        # final current
+        records = enable_records(soft_delays=(5e-6, 2e-6), soft_step_delays=(2e-6, 3e-6))
+        self.assertAlmostEqual(enable_figures(records, "enable_soft")["delay_us"], 20.0,
+                               places=1)
+        figures = enable_figures(records, "enable_soft", finals=(2 * FINAL, 2 * FINAL))
+        self.assertAlmostEqual(figures["delay_us"], 35.0, places=1)
+
     def test_soft_ramp_that_never_starts_fails(self):
-        self.assertTrue(enable_fails(enable_records(soft_step_delays=(5e-6, 60e-6))))
-        self.assertTrue(enable_fails(enable_records(soft_delays=(60e-6, 5e-6))))
+        self.assertTrue(enable_fails(enable_records(soft_step_delays=(5e-6, 60e-6)),
+                                     "enable_soft"))
+        self.assertTrue(enable_fails(enable_records(soft_delays=(60e-6, 5e-6)), "enable_soft"))
+
+    def test_soft_final_missing_or_garbled_fails(self):
+        self.assertTrue(enable_fails(enable_records(), "enable_soft", finals=None))
+        self.assertTrue(enable_fails(enable_records(), "enable_soft", finals=(FINAL,)))
+        self.assertTrue(enable_fails(enable_records(), "enable_soft", finals=(FINAL, 0.0)))
+
+    def test_soft_transient_fallback_fails(self):
+        self.assertTrue(enable_fails(enable_records(), "enable_soft",
+                                     log="model_circuit_fallback.log"))
+        self.assertTrue(enable_fails(enable_records(), "enable_soft", log=None))
 
     def test_step_before_detector_fails(self):
-        self.assertTrue(enable_fails(enable_records(step_lag=3e-6)))
-        self.assertTrue(enable_fails(enable_records(step_lag=-1e-6)))
+        for bench in ("enable", "enable_soft"):
+            self.assertTrue(enable_fails(enable_records(step_lag=3e-6), bench))
+            self.assertTrue(enable_fails(enable_records(step_lag=-1e-6), bench))
 
     def test_false_flags_counted(self):
-        self.assertEqual(enable_figures(enable_records())["false_flags"], 0)
-        for name in ("enable", "enable_step", "enable_soft", "enable_soft_step"):
-            figures = enable_figures(enable_records(flag_pulse=name))
-            self.assertEqual(figures["false_flags"], 1)
+        for bench, names in BENCH_RECORDS.items():
+            self.assertEqual(enable_figures(enable_records(), bench)["false_flags"], 0)
+            for name in names:
+                figures = enable_figures(enable_records(flag_pulse=name), bench)
+                self.assertEqual(figures["false_flags"], 1)
 
     def test_garbled_record_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            write_enable(folder, enable_records())
-            with open(os.path.join(CASES, "garbled_enable.txt")) as source, \
-                    open(os.path.join(folder, "enable.txt"), "w") as target:
-                target.write(source.read())
-            self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
+        for bench, names in BENCH_RECORDS.items():
+            for name in names:
+                with tempfile.TemporaryDirectory() as folder:
+                    write_enable(folder, enable_records())
+                    shutil.copy(os.path.join(CASES, "garbled_enable.txt"),
+                                os.path.join(folder, f"{name}.txt"))
+                    self.assertEqual(measure.main(["measure.py", bench, folder]), 1)
 
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
-            self.assertEqual(measure.main(["measure.py", "stb", folder]), 1)
-        records = enable_records()
-        del records["enable_soft"]
-        self.assertTrue(enable_fails(records))
+            for bench in list(BENCH_RECORDS) + ["stb"]:
+                self.assertEqual(measure.main(["measure.py", bench, folder]), 1)
+        for bench, names in BENCH_RECORDS.items():
+            for name in names:
+                records = enable_records()
+                del records[name]
+                self.assertTrue(enable_fails(records, bench))
 
     def test_missing_vector_fails(self):
-        records = enable_records()
-        records["enable_step"] = [row[:2] + row[3:] for row in records["enable_step"]]
-        with tempfile.TemporaryDirectory() as folder:
-            write_enable(folder, records)
-            names = [name for name in ENABLE_NAMES if name != "en_ok"]
-            write_table(os.path.join(folder, "enable_step.txt"), names, records["enable_step"])
-            self.assertEqual(measure.main(["measure.py", "enable", folder]), 1)
+        for bench, names in BENCH_RECORDS.items():
+            name = names[-1]
+            records = enable_records()
+            with tempfile.TemporaryDirectory() as folder:
+                write_enable(folder, records)
+                names_left = [column for column in ENABLE_NAMES if column != "en_ok"]
+                write_table(os.path.join(folder, f"{name}.txt"), names_left,
+                            [row[:2] + row[3:] for row in records[name]])
+                self.assertEqual(measure.main(["measure.py", bench, folder]), 1)
 
 
 def ramp_record(delays=(10e-6, 10e-6), dips=(0.0, 0.0), overshoot=(0.0, 0.0), kick=0.0):

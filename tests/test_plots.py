@@ -118,18 +118,18 @@ class LoopGain(unittest.TestCase):
                 plots.loop_gain_case(folder, "3.6")
 
 
-class EnableRecord(unittest.TestCase):
+class TurnoffRecord(unittest.TestCase):
 
     def write(self, folder, gate_times):
-        write_table(os.path.join(folder, "enable.txt"), ["time", "en", "i1", "i2"],
+        write_table(os.path.join(folder, "turnoff.txt"), ["time", "en", "i1", "i2"],
                     [[0.0, 0.0, 0.0, 0.0], [1e-6, 1.2, 0.024, 0.012], [3e-6, 1.2, 0.024, 0.024]])
-        write_table(os.path.join(folder, "enable_gate.txt"), ["time", "gate"],
+        write_table(os.path.join(folder, "turnoff_gate.txt"), ["time", "gate"],
                     [[moment, 0.86] for moment in gate_times])
 
     def test_units(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, [0.0, 1e-6, 3e-6])
-            record = plots.enable_record(folder)
+            record = plots.turnoff_record(folder)
         self.assertAlmostEqual(record["time_us"][1], 1.0)
         self.assertAlmostEqual(record["i1_ma"][1], 24.0)
         self.assertAlmostEqual(record["i2_ma"][1], 12.0)
@@ -138,17 +138,17 @@ class EnableRecord(unittest.TestCase):
     def test_time_points_differ_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, [0.0, 1e-6, 3e-6])
-            shutil.copy(os.path.join(CASES, "enable_gate_offset.txt"),
-                        os.path.join(folder, "enable_gate.txt"))
+            shutil.copy(os.path.join(CASES, "turnoff_gate_offset.txt"),
+                        os.path.join(folder, "turnoff_gate.txt"))
             with self.assertRaises(plots.PlotError):
-                plots.enable_record(folder)
+                plots.turnoff_record(folder)
 
     def test_missing_gate_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, [0.0, 1e-6, 3e-6])
-            os.remove(os.path.join(folder, "enable_gate.txt"))
+            os.remove(os.path.join(folder, "turnoff_gate.txt"))
             with self.assertRaises(plots.PlotError):
-                plots.enable_record(folder)
+                plots.turnoff_record(folder)
 
 
 class SoftStartAndOpen(unittest.TestCase):

@@ -195,7 +195,7 @@ The tools are ngspice 45, Yosys (with its built-in read_slang), Icarus Verilog, 
 | `make layout` | draws the mirror array in Magic and writes build/layout/ (GDS, .mag and the geometry record) |
 | `make crossings` | runs each block's shortest bench and the whole-circuit op, dc_led, dc_vdd and stb at the four crossings, outside CI |
 | `make unit-sigma` | runs bench/unit_sigma.py on the schematic and the extracted array alone, 300 fixed seeds each, outside CI |
-| `make plots` | runs the stb and enable benches at tt and draws the datasheet's plots under doc/plots/ from them and from the model's curves, in a virtual environment with matplotlib under build/, outside CI |
+| `make plots` | runs the stb, enable, turnoff, ramp and open benches at tt and draws the datasheet's plots under doc/plots/ from them and from the model's curves, in a virtual environment with matplotlib under build/, outside CI |
 | `python3 doc/results_table.py --commit C --date D --rst doc/electrical.rst --readme README.md` | writes the datasheet's electrical characteristics and section 2 of this README from the reports that `make test` leaves in build/signoff/ |
 | `make test` | unit tests of the bench scripts and the netlist writer, the layout, then `signoff run` on every configuration in signoff/, side by side |
 | `.ci/run` | installs make and Python where missing, then `make clean`, `make` and `make test` |
@@ -215,7 +215,7 @@ The whole-circuit benches simulate the controller as synthesised by Yosys (`make
 | layout/ | mirror array in Magic Tcl and its plot script |
 | model/ | real-number SystemVerilog model and its parameter sets |
 | flow/ | controller synthesis, its SPICE netlist writer, the OpenROAD flow's design files under flow/orfs/, make fragments |
-| bench/ | whole-circuit decks, among them enable.sp (power-up and EN steps at both SOFT levels), ramp.sp (the whole ramp) and open.sp (LED1 opened and reconnected), block decks under bench/block/ (ss_vdd, ss_ramp, old_sweep, old_delay, lsd_flip, vcasc_step and ea_clamp_mc for the new blocks), bench scripts |
+| bench/ | whole-circuit decks, among them enable.sp and enable_soft.sp (power-up and EN steps, SOFT low and high), turnoff.sp (EN falling from full current), ramp.sp (the whole ramp) and open.sp (LED1 opened and reconnected), block decks under bench/block/ (ss_vdd, ss_ramp, old_sweep, old_delay, lsd_flip, vcasc_step and ea_clamp_mc for the new blocks), bench scripts |
 | signoff/ | configuration and locked limits, rows in signoff/parts/ (ss.toml, old.toml and modes.toml for the soft start and the detectors), pending list |
 | tests/ | unit tests, test inputs under tests/cases/, planted faults under tests/faults/ |
 | doc/ | datasheet with its plots and table scripts, design review, design notes, crossings |
