@@ -757,7 +757,10 @@ circuit of bench/enable_circuit.spice:
   low and the EN rise at 40 us.
 * enable_soft, SOFT high: the same two starts, each to past 10% of final.
 * turnoff: power-up with EN high and SOFT low, and EN falling from full
-  current at 45 us, which was the first transient of the old bench.
+  current at 45 us, which was the first transient of the old bench. It
+  repeats enable's power-up with EN high, about 2,000 time points a corner,
+  so that Figure 2 of the datasheet stays one record; starting it from the
+  settled operating point would spare them.
 
 The SOFT high records end part way up the ramp, and their final current
 had come from the SOFT low EN step's last value. enable_soft takes it from
@@ -771,13 +774,16 @@ _turnoff rows), powerup_peak and softstart_peak (with _soft rows).
 enable_soft's peak_pct is printed as it is, far below zero, since its
 records end part way up the ramp.
 
-In ``signoff sim`` runs of the three benches at tt, ss_cold and ff_hot on
-the extracted array every row was met, and every figure was the one of
-the old bench (tt, ss_cold, ff_hot: start_us 33.092, 35.007, 30.271;
-settle_us 4.7127, 5.616, 3.9928; stack_max_v 2.4939, 2.4282, 2.8816 at
-the worst of the three benches; turnoff_pct 0), except delay_us, which
-moved by at most 0.025 us (29.591 to 29.566 us at tt) with its new final.
-The operating point's final currents equalled the SOFT low step's last
-values to the printed digit (24.0083, 22.0044 and 26.3339 mA). The
-largest run now simulates 9,014 time points (enable_soft at ss_cold),
-against 21,834 for the old bench at ss_cold.
+In the clean-clone ``.ci/run`` of commit 0e1d3da, pinned to two cores,
+every row of the three benches was met at every corner, and every figure
+was the one that the old bench gave in ``signoff sim`` runs of commit
+decdd3c at the same corners (tt, ss_cold, ff_hot: start_us 33.092,
+35.007, 30.271; settle_us 4.7127, 5.616, 3.9928; stack_max_v 2.4939,
+2.4282, 2.8816 at the worst of the three benches; turnoff_pct 0), except
+delay_us, which moved by at most 0.031 us (29.591 to 29.622 us at tt) with
+its new final. The operating point's final currents equalled the last
+values of the SOFT low EN step to the printed digit (24.0083, 22.0044
+and 26.3339 mA). In that CI run the
+largest run simulated 9,014 time points (enable_soft at ss_cold, against
+21,834 for the old bench there) and took 553 s from its start to its last
+file, the three benches 3,877 s in all.
