@@ -3,8 +3,8 @@ enable: power-up with EN high and an EN step, SOFT low, LED pins near 3.6 V
 * enable.sp    power-up and EN step, SOFT low
 * ----------------------------------------------------------------------------
 * SOFT high is enable_soft.sp, and EN falling from full current turnoff.sp;
-* each deck is a run of its own, so that no run of a corner holds its core
-* for more than a few minutes.
+* each deck is a run of its own, so that no run holds its core as long as
+* the four transients did in one run (design note 41).
 .include enable_circuit.spice
 
 .control
@@ -18,8 +18,9 @@ set stack_max = 0
 * enable       power-up with EN high, until settled, EN never falls
 * enable_step  power-up with EN low, EN rises
 * The EN rise comes after the VDD detector's delay at every corner, so it
-* meets a settled VDD with no fall ahead of it. 45 us leaves the power-up
-* with EN high 10 us to settle after the detector's release at ss_cold.
+* meets a settled VDD with no fall ahead of it. The power-up with EN high
+* ends at 45 us, about 15 us after the detector's release at the slowest
+* corner (29.8 us at ss_cold), where turnoff.sp lets EN fall.
 set records = ( enable enable_step )
 set starts  = ( 1      0 )
 set ends    = ( 1      1 )
